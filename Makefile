@@ -1,0 +1,43 @@
+SHELL := /bin/bash
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+COSIM := build/cosim/dsp_cosim
+
+.PHONY: all netlist cosim unit signoff test clean
+
+all: netlist cosim
+
+netlist: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt lines, so they are restored for plain ngspice runs
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $*.raw.spice $<
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(@D)/$*.raw.spice > $@
+	rm -f $(@D)/$*.raw.spice
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/haviq_dsp.sv benches/dsp_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/tests/dsp_popcount: rtl/haviq_dsp.sv tests/dsp_popcount_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+unit: build/tests/dsp_popcount
+	tclsh tests/all.tcl
+	vvp -n build/tests/dsp_popcount
+
+signoff: all
+	signoff run signoff/haviq.toml
+
+test: all unit
+	signoff run signoff/haviq.toml
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,39 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts measure.tcl]
+
+measure::main {
+    lassign [measure::arguments "DATA START_S SETTLE_S LEVELS CLOCK_S CYCLES" 6] name start settle levels clock cycles
+    set table [measure::read_table [measure::data_file $name]]
+    set times [measure::column $table time]
+    set windows [measure::plateaus $times [measure::column $table level] $settle $start]
+    if {[llength $windows] != $levels} {
+        error "converter: $levels input levels expected, [llength $windows] found"
+    }
+
+    set vdd [measure::supply]
+    set master [measure::crossings $times [measure::column $table dm0] 0.0 0.05]
+    set errors {}
+    set powers {}
+    set figures {}
+    foreach window $windows {
+        lassign $window from end vin
+        set to [expr {$from + $cycles * $clock}]
+        if {$to > $end} {
+            error "converter: the level at vin $vin V holds fewer than $cycles clocks after settling"
+        }
+        set count [measure::mean $times [measure::column $table count] $from $to]
+        set expected [expr {28.0 * [measure::frequency $master $from $to] * $clock}]
+        set error [expr {100.0 * ($count - $expected) / 14.0}]
+        set power [expr {1e3 * $vdd * ([measure::mean $times [measure::column $table idda] $from $to] \
+            + [measure::mean $times [measure::column $table iddd] $from $to])}]
+        lappend errors $error
+        lappend powers $power
+        set level [string map {. v} [format %.2f $vin]]
+        lappend figures count_${level} $count expected_${level} $expected code_error_${level}_pct $error power_${level}_mw $power
+    }
+
+    lappend figures \
+        code_error_pct [expr {abs([measure::worst $errors])}] \
+        power_mw [tcl::mathfunc::max {*}$powers] \
+        power_mean_mw [expr {[tcl::mathop::+ {*}$powers] / [llength $powers]}]
+    measure::report $figures
+}

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading the specification and the plan and by working concrete cases through it at the worst corner. A second reading of the plan found four more cases. Each finding below gives the failing case, its severity, the fix that the design carries, and the bench, row or test that covers it. Where a part is not built yet, the finding is open and its key stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The noise budget omitted the mirror's noise gain. At ff_hot with Rs near 4.4 kohm each mirror device adds 2 gamma (vin - Vref)/Vov of the resistor's noise, and the total reached 45 to 53 uVrms against 40.
+     - high
+     - Rs about 3.2 kohm and a pfet_01v8_lvt mirror at 0.55 to 0.6 V of overdrive, budgeted device by device.
+     - ``noise`` row at every corner. The ss, 125 C, res-high crossing is run outside CI (open, see ``signoff/pending``).
+   * - 2
+     - Sampler and clock power were under-budgeted. The kit's Liberty gives 40.5 fJ of clock energy per dfxtp_1 cycle, so 28 flip-flops take 0.45 mW before any data moves, and the total reached about 2.0 mW at 1.1 V.
+     - high
+     - Mirror outputs at ratio 0.5 so that each ring takes about 78 uA at 1.1 V, level shifters without static current, samplers budgeted from Liberty.
+     - ``power`` row at tt, worst of the three converter levels, with ``power_mean_mw`` printed beside it.
+   * - 3
+     - Enable restarted the replica filter. With en gating the whole V-to-I converter, the rings ran uncancelled for 25 to 80 us after each enable, above 200 MHz at ff_hot.
+     - high
+     - The reference, the replica, its filter and the floor copies stay biased whenever vdda is present. en switches only the input branch and the mirror outputs.
+     - ``startup`` row (frequency settled within 0.5 %), ``converter`` bench after enable.
+   * - 4
+     - The start hold acted on an unpowered ring, so the rings started from the symmetric point and simulator round-off chose the slave's lock.
+     - medium
+     - A floor current of about 2 uA per ring from ibias, which en does not switch, keeps the held ring powered. Master and slave are held alike on stage 0.
+     - ``startup`` row at every corner with vin at 0.7 V.
+   * - 5
+     - An over-range input folded the count. Above 200 MHz the XOR count reads 220 MHz as 180 MHz, which reverses the sign of a buck loop's error.
+     - medium
+     - A clamp from ibias on the mirror current keeps every ring below 195 MHz for vin up to vdda.
+     - ``overrange`` row of the project's own (``overrange.fmax_mhz`` at most 195 MHz) at every corner, vin at 1.3 V and at vdda.
+   * - 6
+     - The edge rows measured ring crossings while the flip-flops decide later. A rise/fall delay difference d in the level shifter and flip-flop moves each slave edge by d/2 with alternating sign.
+     - medium
+     - Edge rows stay at the ring crossings. The edges bench also prints ``sampled_error_pct`` at the level shifter outputs, and the model takes 28 edge errors plus the flip-flop capture offsets.
+     - ``edges`` bench. The model part is open until the model is built.
+   * - 7
+     - The frequency window left out the replica intercept, the floor and the resistor's positive temperature coefficient, so two crossings reached about 200 MHz.
+     - medium
+     - Floor cut to about 2 uA per ring, f(1.1 V) aimed at 150 MHz at ff_hot and 185 MHz at the ff, -40 C, 1.71 V, res-low crossing.
+     - ``span`` and ``fmax`` rows. The crossing runs are open.
+   * - 8
+     - Linearity had no allocation. The degenerated V-to-I converter steepens by 0.7 to 1 % of span at ss_cold, beyond the 0.5 % row.
+     - medium
+     - Linearity split by sign between the V-to-I curvature and the ring's compression, which is sized to cancel it at tt.
+     - ``linearity`` row, with ``vtoi_curvature_pct`` and ``ring_curvature_pct`` printed by the tuning bench.
+   * - 9
+     - The 195 MHz ceiling ignored pulse-width distortion. At 195 MHz the half period exceeds 2.5 ns by only 64 ps.
+     - low
+     - The rule is set on the shortest pulse at a flip-flop input, with a level shifter rise/fall skew target of 20 ps at ff_hot.
+     - ``min_pulse_ns`` printed by the tuning bench.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Vref is divided from vdda, so at ss, -40 C, 1.89 V with res high each ring gets less current at vin = 0.7 V than at 1.71 V, its supply falls, and the level shifter's pull-ups gain drive. No CI corner has slow, cold and high supply together.
+     - high
+     - See the entry for this case in ``signoff/pending`` and the design notes.
+     - Crossing ss, -40 C, 1.89 V, res high, vin 0.7 V.
+   * - 11
+     - Every row sits in a configuration of kind models, so the drawn core would never get DRC, LVS or an extracted edge row.
+     - high
+     - The core gets a configuration of kind analog with DRC, LVS and the two edge rows once it is drawn, and its extracted netlist replaces the schematic in the other benches.
+     - Open until the core is drawn.
+   * - 12
+     - The toggle input delay omitted the samplers' clock tree, so setup slack of the logic is overstated by about 0.4 ns at the slow corner.
+     - medium
+     - The toggle input delay must include the sampler clock tree's latency, maximum from the slow corner and minimum from the fast corner.
+     - Open until the logic flow is built.
+   * - 13
+     - No crossing paired slow transistors with low resistance, the worst case for mirror headroom at vin = 1.1 V.
+     - medium
+     - Crossings ss, -40 C, 1.71 V, res low and ff, 125 C, res high are added, and the mirror overdrive is checked at the first.
+     - Crossing runs of the tuning bench.
