@@ -65,3 +65,30 @@ Transient step cap
 
 Subcircuit current probes
    ngspice's ``.probe`` ignores an instance inside a subcircuit, so the benches that measure the ring current instantiate the converter at the top level. The probe reads the current into the converter's output port, which is the negative of the ring current.
+
+Level shifter and samplers
+--------------------------
+
+Plain cross-coupled shifter
+   A plain shifter (lvt inputs, cross-coupled pull-ups) lost to its own pull-ups at low ring supply: it needed 0.82 V at ss, -40 C, 1.89 V, where the rings can sit near 0.6 V, and its rise and fall delays differed by 70 to 110 ps. The shifter now cuts each pull-up off once the latch has taken a state, so the input nfets never fight it.
+
+Output taken from one core node
+   Buffering the output from one node made the rising edge wait for the opposite pull-up, a 100 to 300 ps rise/fall difference that moved with the ring supply. The output is now a NAND latch set by one node rising and reset by the other, so both output edges follow the same kind of event.
+
+Cut timing
+   A cut driven by the node's own delayed inverter re-enabled the pull-up while the far node was still low, and the node parked at 0.9 V and oscillated. A cut at the first detection of the rising node left that node near 1.1 V, where a standard-threshold cross pfet stayed on against the input nfet. The cuts are driven from the latch, one gate after it completes, and the cross pfets are hvt.
+
+Keepers
+   Diode and half-latch keepers stalled the input nfets at low ring supply, with nodes stuck at 0.8 V to 1.0 V at tt and 0.5 V of swing. Without keepers a high node drooped to 1.24 V at ff_hot with the ring stopped and drew 10 uA. The cut pfets are lvt, and their off current holds the high node.
+
+Current-mirror shifter
+   A current-mirror shifter took less power, but its rise/fall difference moved by over 100 ps with the ring supply and its output floated below the rail. It was dropped, with the pulse-assisted pull-up tried on it, which fired on slow falling edges.
+
+Split input fingers
+   Two-finger input nfets moved the rise/fall difference at ff_hot and 0.45 V from -14 ps to -371 ps through the narrow-finger threshold shift. The inputs stay one finger.
+
+Clock tree
+   A clkbuf_16 into four clkbuf_4 gave 6 ps of skew between branches of four and three samplers and took 40 % more power than one clkbuf_16 driving all 28 flip-flops on one net, which is used.
+
+Power over the limit
+   The whole converter takes 1.98 mW at tt with vin at 1.1 V (the worst level), against the 1.8 mW row: 0.67 mW from vdda (the V-to-I converter about 0.39 mW with its replica, injection and knee tail, the rings 0.26 mW) and 1.31 mW from vddd. The level shifters take 0.21 mW against 0.12 mW in the budget, because the contention-free latch has about twice the nodes of a plain shifter. This is the first recorded attempt on the power row, which stays open.

@@ -74,22 +74,22 @@ Second review
      - Fix
      - Covered by
    * - 10
-     - Vref is divided from vdda, so at ss, -40 C, 1.89 V with res high each ring gets less current at vin = 0.7 V than at 1.71 V, its supply falls, and the level shifter's pull-ups gain drive. No CI corner has slow, cold and high supply together.
+     - Vref is divided from vdda, so at ss, -40 C, 1.89 V with res high each ring gets only about 12 uA at vin = 0.7 V, its supply falls, and the level shifter's pull-ups gain drive. No CI corner has slow, cold and high supply together.
      - high
-     - See the entry for this case in ``signoff/pending`` and the design notes.
-     - Crossing ss, -40 C, 1.89 V, res high, vin 0.7 V.
+     - The level shifter cuts its pull-ups off once it has switched, so the input nfets never fight them. It switches from a ring supply of 0.565 V at that crossing, while the ring runs at about 0.83 V on 12 uA there. The tuning bench at that crossing measures 12.1 uA per ring at 0.7 V, all fourteen shifters toggling, span 86.4 MHz and linearity 0.47 %.
+     - Tuning bench at ss_cold with vdd at 1.89 V (``signoff sim``). The converter bench does not start at that crossing (open, see ``signoff/pending``).
    * - 11
      - Every row sits in a configuration of kind models, so the drawn core would never get DRC, LVS or an extracted edge row.
      - high
      - The core gets a configuration of kind analog with DRC, LVS and the two edge rows once it is drawn, and its extracted netlist replaces the schematic in the other benches.
-     - Open until the core is drawn.
+     - Open until the core is drawn (``core_layout`` in ``signoff/pending``).
    * - 12
-     - The toggle input delay omitted the samplers' clock tree, so setup slack of the logic is overstated by about 0.4 ns at the slow corner.
+     - The toggle input delay omitted the samplers' clock tree, so setup slack of the logic is overstated at the slow corner.
      - medium
-     - The toggle input delay must include the sampler clock tree's latency, maximum from the slow corner and minimum from the fast corner.
-     - Open until the logic flow is built.
+     - The toggle input delay must add the samplers' clock latency, clk pin to flip-flop clock: 171 ps rising (198 ps falling) at ss_cold, 111 ps at ff_hot, from the samplers' block bench.
+     - Open until the logic flow is built (``logic_flow`` in ``signoff/pending``).
    * - 13
      - No crossing paired slow transistors with low resistance, the worst case for mirror headroom at vin = 1.1 V.
      - medium
-     - Crossings ss, -40 C, 1.71 V, res low and ff, 125 C, res high are added, and the mirror overdrive is checked at the first.
-     - Crossing runs of the tuning bench.
+     - The mirror overdrive was checked at ss, -40 C, 1.71 V, res low: the input device has 0.14 V across it against 0.10 V of saturation voltage, and the mirror outputs 0.56 V against 0.42 V with the rings at 1.15 V. Linearity misses there (1.10 %) and at ff, 125 C, res high (0.89 %).
+     - Tuning bench at both crossings, run outside CI; both linearity misses are open in ``signoff/pending``.
