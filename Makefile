@@ -34,10 +34,11 @@ unit: build/tests/dsp_popcount
 signoff: all
 	signoff run signoff/haviq.toml
 
+# the open items come first, so that they are printed whatever the verdict
 test: all unit
-	signoff run signoff/haviq.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/haviq.toml
 
 clean:
 	rm -rf build

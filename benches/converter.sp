@@ -63,6 +63,10 @@ acount [dc3 dc2 dc1 dc0] [count3 count2 count1 count0] to_analog
 .model to_analog dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
 
 .control
+set num_threads=1
+* ngspice drops trtol from 7 to 1 once XSPICE devices are present; keeping 7 runs 1.6x
+* faster and moved the ring crossings by under 0.1 % over the first 200 ns at ff_hot
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(vin_source) v(xdut.xm0) v(xdut.ym0) v(count3) v(count2) v(count1) v(count0) i(vdda) i(vddd)

@@ -44,6 +44,7 @@ xloads vddd 0 clk
 .probe i(xvtoi,7)
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vin_source) v(xm0) v(ym0) v(xs0) v(ys0) v(xm1) v(ym1) v(xs1) v(ys1) v(xm2) v(ym2) v(xs2) v(ys2) v(xm3) v(ym3) v(xs3) v(ys3) v(xm4) v(ym4) v(xs4) v(ys4) v(xm5) v(ym5) v(xs5) v(ys5) v(xm6) v(ym6) v(xs6) v(ys6)

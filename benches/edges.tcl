@@ -25,6 +25,18 @@ measure::main {
         if {$periods < 4} {
             error "edges: only [format %.1f $periods] periods after settling at vin $vin V"
         }
+        # a shifter must switch once per ring crossing; its delay may move one
+        # crossing across a window edge
+        foreach {ring_stages shifter_stages label} [list $master $sampled_master master $slave $sampled_slave slave] {
+            for {set stage 0} {$stage < 7} {incr stage} {
+                set expected [llength [measure::within [dict get $ring_stages $stage] $from $to]]
+                set found [llength [measure::within [dict get $shifter_stages $stage] $from $to]]
+                if {abs($found - $expected) > 1} {
+                    error "edges: the level shifter of $label stage $stage switches $found times against $expected ring crossings at vin $vin V"
+                }
+            }
+        }
+
         set errors [measure::values [measure::edge_errors $master $slave 7 $from $to]]
         set level [string map {. v} [format %.2f $vin]]
         lappend ring {*}$errors

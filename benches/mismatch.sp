@@ -44,10 +44,12 @@ xloads vddd 0 clk
 .probe i(xvtoi,7)
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vin_source) v(xm0) v(ym0) v(xm1) v(ym1) v(xm2) v(ym2) v(xm3) v(ym3) v(xm4) v(ym4) v(xm5) v(ym5) v(xm6) v(ym6) v(xs3) v(ys3)
-tran 20p 320n
+* a 50 ps step cap halves the run against 20 ps and moved sample 1's error by 0.007 %
+tran 50p 320n
 let level = v(vin_source)
 let dm0 = v(xm0) - v(ym0)
 let dm1 = v(xm1) - v(ym1)

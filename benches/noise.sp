@@ -41,6 +41,7 @@ hsum_m sum middle vsense_m 1
 hsum_s middle 0 vsense_s 1
 
 .control
+set num_threads=1
 save v(vring_m) v(vring_s)
 tran 100p 540n
 meas tran ring_m_0v70 avg v(vring_m) from=200n to=300n

@@ -43,6 +43,7 @@ xloads vddd 0 clk
 .probe i(xvtoi,7)
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vin_source) v(xm0) v(ym0) v(xs0) v(ys0)

@@ -46,4 +46,19 @@ cqls3 qls3 vss 7f
 cqls4 qls4 vss 7f
 cqls5 qls5 vss 7f
 cqls6 qls6 vss 7f
+* shifter to flip-flop wire, 10 um at 0.1 fF per um, as in the sampler
+cwlm0 lm0 vss 1f
+cwlm1 lm1 vss 1f
+cwlm2 lm2 vss 1f
+cwlm3 lm3 vss 1f
+cwlm4 lm4 vss 1f
+cwlm5 lm5 vss 1f
+cwlm6 lm6 vss 1f
+cwls0 ls0 vss 1f
+cwls1 ls1 vss 1f
+cwls2 ls2 vss 1f
+cwls3 ls3 vss 1f
+cwls4 ls4 vss 1f
+cwls5 ls5 vss 1f
+cwls6 ls6 vss 1f
 .ends

@@ -4,194 +4,237 @@ K {}
 V {}
 S {}
 E {}
-T {input pair lvt W=2 L=0.15: the gate the rings are sized for, and the most current at 0.45 V} -60 -230 0 0 0.25 0.25 {}
-T {cross pull-ups hvt W=0.63: off while the far node is within 0.6 V of vddd} -60 -200 0 0 0.25 0.25 {}
-T {cuts lvt W=0.42 L=0.35: each side is cut one gate after its rise completes, so the falling} -60 -170 0 0 0.25 0.25 {}
-T {input nfet never fights a pull-up; their off current, 30 to 200 times that of the input nfet,} -60 -140 0 0 0.25 0.25 {}
-T {holds a high node while the ring is stopped} -60 -110 0 0 0.25 0.25 {}
-T {a, b inverters at minimum size: they load the slow nodes} 660 -200 0 0 0.25 0.25 {}
-T {out = nand(bb, qb) is set when b rises; qb = nand(ab, out) when a rises} 1260 -230 0 0 0.25 0.25 {}
-T {out nfets W=1.2 and qb pull-ups W=0.63: the fall has one gate more than the rise,} 1260 -200 0 0 0.25 0.25 {}
-T {and the flip-flop takes falling data about 12 ps later than rising data} 1260 -170 0 0 0.25 0.25 {}
-T {cut drivers ga = !out, gb = !qb at minimum size} 2460 -200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MNA L=0.15 W=2 nf=1 mult=1
+T {input pair lvt W=2 L=0.15: the load the rings are sized for} -60 740 0 0 0.25 0.25 {}
+T {pull-ups hvt W=0.42 L=0.5: weak, so a node rises only once its own input has} -60 -190 0 0 0.25 0.25 {}
+T {nearly turned off and is not pulled back after its cut opens} -60 -160 0 0 0.25 0.25 {}
+T {cuts lvt W=0.42 L=0.35, set by m: the node that must fall next floats, so the} -60 -130 0 0 0.25 0.25 {}
+T {input nfet never fights a pull-up and low ring supplies still switch} -60 -100 0 0 0.25 0.25 {}
+T {keeper: off lvt pfet W=2 as a leakage source through minimum hvt switches;} -480 530 0 0 0.25 0.25 {}
+T {it restores a drooping high node when hot and is negligible when cold} -480 560 0 0 0.25 0.25 {}
+T {bb from a copy of the a half of the output gate,} 760 -130 0 0 0.25 0.25 {}
+T {so a and b see the same load and threshold} 760 -100 0 0 0.25 0.25 {}
+T {m = nor(a, mb), mb = nor(b, m) at minimum size:} 1260 -130 0 0 0.25 0.25 {}
+T {m is high once b has risen, low once a has risen} 1260 -100 0 0 0.25 0.25 {}
+T {out = !(bb (a + m)) falls as b falls and rises as a falls;} 2360 -190 0 0 0.25 0.25 {}
+T {the fall takes one gate more, so MON3 is W=1.5 to match rise and fall} 2360 -160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MNA L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l1 lab=a}
-C {lab_pin.sym} -20 400 0 1 {name=l2 lab=inp}
-C {lab_pin.sym} 20 430 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} 20 400 0 0 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 400 0 0 {name=MNB L=0.15 W=2 nf=1 mult=1
+C {lab_pin.sym} 20 570 0 0 {name=l1 lab=a}
+C {lab_pin.sym} -20 600 0 1 {name=l2 lab=inp}
+C {lab_pin.sym} 20 630 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 20 600 0 0 {name=l4 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 600 0 0 {name=MNB L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 370 0 0 {name=l5 lab=b}
-C {lab_pin.sym} 280 400 0 1 {name=l6 lab=inn}
-C {lab_pin.sym} 320 430 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 320 400 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MP1A L=0.15 W=0.63 nf=1 mult=1
+C {lab_pin.sym} 320 570 0 0 {name=l5 lab=b}
+C {lab_pin.sym} 280 600 0 1 {name=l6 lab=inn}
+C {lab_pin.sym} 320 630 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 320 600 0 0 {name=l8 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 200 0 0 {name=MPA L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=vddd}
-C {lab_pin.sym} -20 0 0 1 {name=l10 lab=b}
-C {lab_pin.sym} 20 30 0 0 {name=l11 lab=ma}
-C {lab_pin.sym} 20 0 0 0 {name=l12 lab=vddd}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 0 0 0 {name=MP1B L=0.15 W=0.63 nf=1 mult=1
+C {lab_pin.sym} 20 170 0 0 {name=l9 lab=vddd}
+C {lab_pin.sym} -20 200 0 1 {name=l10 lab=b}
+C {lab_pin.sym} 20 230 0 0 {name=l11 lab=xa}
+C {lab_pin.sym} 20 200 0 0 {name=l12 lab=vddd}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 200 0 0 {name=MPB L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l13 lab=vddd}
-C {lab_pin.sym} 280 0 0 1 {name=l14 lab=a}
-C {lab_pin.sym} 320 30 0 0 {name=l15 lab=mb}
-C {lab_pin.sym} 320 0 0 0 {name=l16 lab=vddd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MP2A L=0.35 W=0.42 nf=1 mult=1
+C {lab_pin.sym} 320 170 0 0 {name=l13 lab=vddd}
+C {lab_pin.sym} 280 200 0 1 {name=l14 lab=a}
+C {lab_pin.sym} 320 230 0 0 {name=l15 lab=xb}
+C {lab_pin.sym} 320 200 0 0 {name=l16 lab=vddd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MCA L=0.35 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l17 lab=ma}
-C {lab_pin.sym} -20 200 0 1 {name=l18 lab=ga}
-C {lab_pin.sym} 20 230 0 0 {name=l19 lab=a}
-C {lab_pin.sym} 20 200 0 0 {name=l20 lab=vddd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=MP2B L=0.35 W=0.42 nf=1 mult=1
+C {lab_pin.sym} 20 370 0 0 {name=l17 lab=xa}
+C {lab_pin.sym} -20 400 0 1 {name=l18 lab=mb}
+C {lab_pin.sym} 20 430 0 0 {name=l19 lab=a}
+C {lab_pin.sym} 20 400 0 0 {name=l20 lab=vddd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 400 0 0 {name=MCB L=0.35 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 170 0 0 {name=l21 lab=mb}
-C {lab_pin.sym} 280 200 0 1 {name=l22 lab=gb}
-C {lab_pin.sym} 320 230 0 0 {name=l23 lab=b}
-C {lab_pin.sym} 320 200 0 0 {name=l24 lab=vddd}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MIPA L=0.15 W=0.42 nf=1 mult=1
+C {lab_pin.sym} 320 370 0 0 {name=l21 lab=xb}
+C {lab_pin.sym} 280 400 0 1 {name=l22 lab=m}
+C {lab_pin.sym} 320 430 0 0 {name=l23 lab=b}
+C {lab_pin.sym} 320 400 0 0 {name=l24 lab=vddd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 200 0 0 {name=MKL L=0.35 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -380 170 0 0 {name=l25 lab=vddd}
+C {lab_pin.sym} -420 200 0 1 {name=l26 lab=vddd}
+C {lab_pin.sym} -380 230 0 0 {name=l27 lab=k}
+C {lab_pin.sym} -380 200 0 0 {name=l28 lab=vddd}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -400 400 0 0 {name=MKA L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} -380 370 0 0 {name=l29 lab=k}
+C {lab_pin.sym} -420 400 0 1 {name=l30 lab=out}
+C {lab_pin.sym} -380 430 0 0 {name=l31 lab=a}
+C {lab_pin.sym} -380 400 0 0 {name=l32 lab=vddd}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -200 400 0 0 {name=MKB L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} -180 370 0 0 {name=l33 lab=k}
+C {lab_pin.sym} -220 400 0 1 {name=l34 lab=bb}
+C {lab_pin.sym} -180 430 0 0 {name=l35 lab=b}
+C {lab_pin.sym} -180 400 0 0 {name=l36 lab=vddd}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MIP1 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 0 {name=l25 lab=vddd}
-C {lab_pin.sym} 680 0 0 1 {name=l26 lab=a}
-C {lab_pin.sym} 720 30 0 0 {name=l27 lab=ab}
-C {lab_pin.sym} 720 0 0 0 {name=l28 lab=vddd}
-C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=MINA L=0.15 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 170 0 0 {name=l29 lab=ab}
-C {lab_pin.sym} 680 200 0 1 {name=l30 lab=a}
-C {lab_pin.sym} 720 230 0 0 {name=l31 lab=vss}
-C {lab_pin.sym} 720 200 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MIPB L=0.15 W=0.42 nf=1 mult=1
+C {lab_pin.sym} 820 -30 0 0 {name=l37 lab=vddd}
+C {lab_pin.sym} 780 0 0 1 {name=l38 lab=vss}
+C {lab_pin.sym} 820 30 0 0 {name=l39 lab=ib}
+C {lab_pin.sym} 820 0 0 0 {name=l40 lab=vddd}
+C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MIP2 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 0 {name=l33 lab=vddd}
-C {lab_pin.sym} 880 0 0 1 {name=l34 lab=b}
-C {lab_pin.sym} 920 30 0 0 {name=l35 lab=bb}
-C {lab_pin.sym} 920 0 0 0 {name=l36 lab=vddd}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MINB L=0.15 W=0.42 nf=1 mult=1
+C {lab_pin.sym} 820 170 0 0 {name=l41 lab=ib}
+C {lab_pin.sym} 780 200 0 1 {name=l42 lab=b}
+C {lab_pin.sym} 820 230 0 0 {name=l43 lab=bb}
+C {lab_pin.sym} 820 200 0 0 {name=l44 lab=vddd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MIN1 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 170 0 0 {name=l37 lab=bb}
-C {lab_pin.sym} 880 200 0 1 {name=l38 lab=b}
-C {lab_pin.sym} 920 230 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 920 200 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MQP1 L=0.15 W=0.42 nf=1 mult=1
+C {lab_pin.sym} 820 370 0 0 {name=l45 lab=bb}
+C {lab_pin.sym} 780 400 0 1 {name=l46 lab=vddd}
+C {lab_pin.sym} 820 430 0 0 {name=l47 lab=nb}
+C {lab_pin.sym} 820 400 0 0 {name=l48 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MIN2 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 570 0 0 {name=l49 lab=nb}
+C {lab_pin.sym} 780 600 0 1 {name=l50 lab=b}
+C {lab_pin.sym} 820 630 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 820 600 0 0 {name=l52 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MLP1 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 0 {name=l41 lab=vddd}
-C {lab_pin.sym} 1280 0 0 1 {name=l42 lab=bb}
-C {lab_pin.sym} 1320 30 0 0 {name=l43 lab=out}
-C {lab_pin.sym} 1320 0 0 0 {name=l44 lab=vddd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MQP2 L=0.15 W=0.42 nf=1 mult=1
+C {lab_pin.sym} 1320 -30 0 0 {name=l53 lab=vddd}
+C {lab_pin.sym} 1280 0 0 1 {name=l54 lab=a}
+C {lab_pin.sym} 1320 30 0 0 {name=l55 lab=lm}
+C {lab_pin.sym} 1320 0 0 0 {name=l56 lab=vddd}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 200 0 0 {name=MLP2 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 0 {name=l45 lab=vddd}
-C {lab_pin.sym} 1480 0 0 1 {name=l46 lab=qb}
-C {lab_pin.sym} 1520 30 0 0 {name=l47 lab=out}
-C {lab_pin.sym} 1520 0 0 0 {name=l48 lab=vddd}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 200 0 0 {name=MQN1 L=0.15 W=1.2 nf=1 mult=1
+C {lab_pin.sym} 1320 170 0 0 {name=l57 lab=lm}
+C {lab_pin.sym} 1280 200 0 1 {name=l58 lab=mb}
+C {lab_pin.sym} 1320 230 0 0 {name=l59 lab=m}
+C {lab_pin.sym} 1320 200 0 0 {name=l60 lab=vddd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=MLN1 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 170 0 0 {name=l49 lab=out}
-C {lab_pin.sym} 1280 200 0 1 {name=l50 lab=bb}
-C {lab_pin.sym} 1320 230 0 0 {name=l51 lab=sq}
-C {lab_pin.sym} 1320 200 0 0 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=MQN2 L=0.15 W=1.2 nf=1 mult=1
+C {lab_pin.sym} 1320 370 0 0 {name=l61 lab=m}
+C {lab_pin.sym} 1280 400 0 1 {name=l62 lab=a}
+C {lab_pin.sym} 1320 430 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 1320 400 0 0 {name=l64 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MLN2 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 370 0 0 {name=l53 lab=sq}
-C {lab_pin.sym} 1280 400 0 1 {name=l54 lab=qb}
-C {lab_pin.sym} 1320 430 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 1320 400 0 0 {name=l56 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=MRP1 L=0.15 W=0.63 nf=1 mult=1
+C {lab_pin.sym} 1520 370 0 0 {name=l65 lab=m}
+C {lab_pin.sym} 1480 400 0 1 {name=l66 lab=mb}
+C {lab_pin.sym} 1520 430 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 1520 400 0 0 {name=l68 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MMP1 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 -30 0 0 {name=l57 lab=vddd}
-C {lab_pin.sym} 1880 0 0 1 {name=l58 lab=ab}
-C {lab_pin.sym} 1920 30 0 0 {name=l59 lab=qb}
-C {lab_pin.sym} 1920 0 0 0 {name=l60 lab=vddd}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MRP2 L=0.15 W=0.63 nf=1 mult=1
+C {lab_pin.sym} 1820 -30 0 0 {name=l69 lab=vddd}
+C {lab_pin.sym} 1780 0 0 1 {name=l70 lab=b}
+C {lab_pin.sym} 1820 30 0 0 {name=l71 lab=lmb}
+C {lab_pin.sym} 1820 0 0 0 {name=l72 lab=vddd}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MMP2 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 -30 0 0 {name=l61 lab=vddd}
-C {lab_pin.sym} 2080 0 0 1 {name=l62 lab=out}
-C {lab_pin.sym} 2120 30 0 0 {name=l63 lab=qb}
-C {lab_pin.sym} 2120 0 0 0 {name=l64 lab=vddd}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 200 0 0 {name=MRN1 L=0.15 W=0.64 nf=1 mult=1
+C {lab_pin.sym} 1820 170 0 0 {name=l73 lab=lmb}
+C {lab_pin.sym} 1780 200 0 1 {name=l74 lab=m}
+C {lab_pin.sym} 1820 230 0 0 {name=l75 lab=mb}
+C {lab_pin.sym} 1820 200 0 0 {name=l76 lab=vddd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=MMN1 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 170 0 0 {name=l65 lab=qb}
-C {lab_pin.sym} 1880 200 0 1 {name=l66 lab=ab}
-C {lab_pin.sym} 1920 230 0 0 {name=l67 lab=sqb}
-C {lab_pin.sym} 1920 200 0 0 {name=l68 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 400 0 0 {name=MRN2 L=0.15 W=0.64 nf=1 mult=1
+C {lab_pin.sym} 1820 370 0 0 {name=l77 lab=mb}
+C {lab_pin.sym} 1780 400 0 1 {name=l78 lab=b}
+C {lab_pin.sym} 1820 430 0 0 {name=l79 lab=vss}
+C {lab_pin.sym} 1820 400 0 0 {name=l80 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MMN2 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 370 0 0 {name=l69 lab=sqb}
-C {lab_pin.sym} 1880 400 0 1 {name=l70 lab=out}
-C {lab_pin.sym} 1920 430 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 1920 400 0 0 {name=l72 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 0 0 0 {name=MCPA L=0.15 W=0.42 nf=1 mult=1
+C {lab_pin.sym} 2020 370 0 0 {name=l81 lab=mb}
+C {lab_pin.sym} 1980 400 0 1 {name=l82 lab=m}
+C {lab_pin.sym} 2020 430 0 0 {name=l83 lab=vss}
+C {lab_pin.sym} 2020 400 0 0 {name=l84 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MOP1 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2520 -30 0 0 {name=l73 lab=vddd}
-C {lab_pin.sym} 2480 0 0 1 {name=l74 lab=out}
-C {lab_pin.sym} 2520 30 0 0 {name=l75 lab=ga}
-C {lab_pin.sym} 2520 0 0 0 {name=l76 lab=vddd}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 200 0 0 {name=MCNA L=0.15 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2520 170 0 0 {name=l77 lab=ga}
-C {lab_pin.sym} 2480 200 0 1 {name=l78 lab=out}
-C {lab_pin.sym} 2520 230 0 0 {name=l79 lab=vss}
-C {lab_pin.sym} 2520 200 0 0 {name=l80 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=MCPB L=0.15 W=0.42 nf=1 mult=1
+C {lab_pin.sym} 2420 -30 0 0 {name=l85 lab=vddd}
+C {lab_pin.sym} 2380 0 0 1 {name=l86 lab=bb}
+C {lab_pin.sym} 2420 30 0 0 {name=l87 lab=out}
+C {lab_pin.sym} 2420 0 0 0 {name=l88 lab=vddd}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MOP2 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 -30 0 0 {name=l81 lab=vddd}
-C {lab_pin.sym} 2680 0 0 1 {name=l82 lab=qb}
-C {lab_pin.sym} 2720 30 0 0 {name=l83 lab=gb}
-C {lab_pin.sym} 2720 0 0 0 {name=l84 lab=vddd}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 200 0 0 {name=MCNB L=0.15 W=0.42 nf=1 mult=1
+C {lab_pin.sym} 2620 -30 0 0 {name=l89 lab=vddd}
+C {lab_pin.sym} 2580 0 0 1 {name=l90 lab=m}
+C {lab_pin.sym} 2620 30 0 0 {name=l91 lab=lo}
+C {lab_pin.sym} 2620 0 0 0 {name=l92 lab=vddd}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 200 0 0 {name=MOP3 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 170 0 0 {name=l93 lab=lo}
+C {lab_pin.sym} 2580 200 0 1 {name=l94 lab=a}
+C {lab_pin.sym} 2620 230 0 0 {name=l95 lab=out}
+C {lab_pin.sym} 2620 200 0 0 {name=l96 lab=vddd}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=MON1 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 170 0 0 {name=l85 lab=gb}
-C {lab_pin.sym} 2680 200 0 1 {name=l86 lab=qb}
-C {lab_pin.sym} 2720 230 0 0 {name=l87 lab=vss}
-C {lab_pin.sym} 2720 200 0 0 {name=l88 lab=vss}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=vddd}
-C {iopin.sym} -400 60 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 120 0 0 {name=p3 lab=inp}
-C {ipin.sym} -400 180 0 0 {name=p4 lab=inn}
-C {opin.sym} -400 240 0 0 {name=p5 lab=out}
+C {lab_pin.sym} 2420 370 0 0 {name=l97 lab=out}
+C {lab_pin.sym} 2380 400 0 1 {name=l98 lab=bb}
+C {lab_pin.sym} 2420 430 0 0 {name=l99 lab=so}
+C {lab_pin.sym} 2420 400 0 0 {name=l100 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=MON2 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 570 0 0 {name=l101 lab=so}
+C {lab_pin.sym} 2380 600 0 1 {name=l102 lab=a}
+C {lab_pin.sym} 2420 630 0 0 {name=l103 lab=vss}
+C {lab_pin.sym} 2420 600 0 0 {name=l104 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 600 0 0 {name=MON3 L=0.15 W=1.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 570 0 0 {name=l105 lab=so}
+C {lab_pin.sym} 2580 600 0 1 {name=l106 lab=m}
+C {lab_pin.sym} 2620 630 0 0 {name=l107 lab=vss}
+C {lab_pin.sym} 2620 600 0 0 {name=l108 lab=vss}
+C {iopin.sym} -800 0 0 0 {name=p1 lab=vddd}
+C {iopin.sym} -800 60 0 0 {name=p2 lab=vss}
+C {ipin.sym} -800 120 0 0 {name=p3 lab=inp}
+C {ipin.sym} -800 180 0 0 {name=p4 lab=inn}
+C {opin.sym} -800 240 0 0 {name=p5 lab=out}

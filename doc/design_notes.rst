@@ -66,20 +66,29 @@ Transient step cap
 Subcircuit current probes
    ngspice's ``.probe`` ignores an instance inside a subcircuit, so the benches that measure the ring current instantiate the converter at the top level. The probe reads the current into the converter's output port, which is the negative of the ring current.
 
+XSPICE time-step tolerance
+   The converter bench had not finished after 30 minutes at ff_hot, so the sign-off run failed on the function rows there. ngspice lowers trtol from 7 to 1 as soon as a circuit holds XSPICE devices (here the bridges and d_cosim), which multiplies the time points of the whole transistor circuit. The bench sets xtrtol back to 7. The first 200 ns at ff_hot then ran 1.6 times faster, and the ring crossings moved by less than 0.1 %. KLU, gear integration and reltol = 2e-3 gained little or nothing and were not kept.
+
+Mismatch sample time
+   Each mismatch sample took about 4.6 minutes of CPU with a 20 ps step cap, so the 30 samples at tt cost 145 CPU-minutes. A 50 ps cap halves a sample and moved sample 1's edge error by 0.007 % of the edge spacing. The edges bench keeps its 10 ps cap, because at 50 ps the sampled edge figure at tt moved from -1.9 % to +2.9 % while the ring figure moved by 0.06 %.
+
 Level shifter and samplers
 --------------------------
 
 Plain cross-coupled shifter
-   A plain shifter (lvt inputs, cross-coupled pull-ups) lost to its own pull-ups at low ring supply: it needed 0.82 V at ss, -40 C, 1.89 V, where the rings can sit near 0.6 V, and its rise and fall delays differed by 70 to 110 ps. The shifter now cuts each pull-up off once the latch has taken a state, so the input nfets never fight it.
+   A plain shifter (lvt inputs, cross-coupled pull-ups) lost to its own pull-ups at low ring supply: it needed 0.82 V at ss, -40 C, 1.89 V, where the rings can sit near 0.6 V, and its rise and fall delays differed by 70 to 110 ps. The shifter now cuts each pull-up off once a node has risen, so the input nfets never fight it.
 
 Output taken from one core node
-   Buffering the output from one node made the rising edge wait for the opposite pull-up, a 100 to 300 ps rise/fall difference that moved with the ring supply. The output is now a NAND latch set by one node rising and reset by the other, so both output edges follow the same kind of event.
+   Buffering the output from one node made the rising edge wait for the opposite pull-up, a 100 to 300 ps rise/fall difference that moved with the ring supply. The output gate out = !(bb (a + m)) falls as b falls and rises as a falls, so both output edges follow a falling node. The fall path has one gate more, and a 1.5 um nfet in it matches rise and fall within 35 ps at every corner (edges bench).
 
 Cut timing
-   A cut driven by the node's own delayed inverter re-enabled the pull-up while the far node was still low, and the node parked at 0.9 V and oscillated. A cut at the first detection of the rising node left that node near 1.1 V, where a standard-threshold cross pfet stayed on against the input nfet. The cuts are driven from the latch, one gate after it completes, and the cross pfets are hvt.
+   A cut driven by the node's own delayed inverter re-enabled the pull-up while the far node was still low, and the node parked at 0.9 V and oscillated. A cut at the first detection of the rising node left that node near 1.1 V, where a standard-threshold cross pfet stayed on against the input nfet. The cuts were then driven from the output latch, one gate after it completed, with hvt cross pfets.
+
+Cut from the output at slow ring edges
+   With the cut driven from the output, the shifter switched three times per ring edge at ff_hot with vin at 0.7 V, and the sampled edge figure of the edges bench read 36 % while the ring stood at 0.6 %. The ring supply there is 0.67 V and the inputs cross at 0.47 V, where both lvt input nfets still conduct about 20 uA. Once the output had cut the risen node's pull-up, that node's own input pulled it back down, which re-enabled the other pull-up and flipped the output back, two or three times 0.3 to 0.5 ns apart. Recorded ring waveforms played into one shifter through ideal sources gave the same three crossings, so kickback onto the ring was not the cause. The cuts are now set by a NOR latch that moves only once a node has fully risen, the pull-ups are weak hvt devices (W = 0.42 um, L = 0.5 um) that let a node rise only once its own input has nearly turned off, and the output gate is out = !(bb (a + m)). The shifter now switches once per edge at tt, ss_cold, ff_hot and ss, -40 C, 1.89 V, at 0.7, 0.9 and 1.1 V (edges bench), and the 14 shifters take 0.146 mW at tt and 1.1 V instead of 0.181 mW (recorded tt ring waveforms played into the shifters). The edges bench now fails when a shifter switches more often than its ring stage crosses, and the tuning bench's shortest output pulse is a row at every corner.
 
 Keepers
-   Diode and half-latch keepers stalled the input nfets at low ring supply, with nodes stuck at 0.8 V to 1.0 V at tt and 0.5 V of swing. Without keepers a high node drooped to 1.24 V at ff_hot with the ring stopped and drew 10 uA. The cut pfets are lvt, and their off current holds the high node.
+   Diode and half-latch keepers stalled the input nfets at low ring supply, with nodes stuck at 0.8 V to 1.0 V at tt and 0.5 V of swing. Without keepers a high node drooped to 1.24 V at ff_hot with the ring stopped and drew 10 uA. The keeper is an off lvt pfet (W = 2 um) used as a leakage source through minimum hvt switches, which restores a drooping high node to 1.7 V to 1.8 V at ff_hot and is negligible when cold.
 
 Current-mirror shifter
    A current-mirror shifter took less power, but its rise/fall difference moved by over 100 ps with the ring supply and its output floated below the rail. It was dropped, with the pulse-assisted pull-up tried on it, which fired on slow falling edges.
@@ -91,4 +100,4 @@ Clock tree
    A clkbuf_16 into four clkbuf_4 gave 6 ps of skew between branches of four and three samplers and took 40 % more power than one clkbuf_16 driving all 28 flip-flops on one net, which is used.
 
 Power over the limit
-   The whole converter takes 1.98 mW at tt with vin at 1.1 V (the worst level), against the 1.8 mW row: 0.67 mW from vdda (the V-to-I converter about 0.39 mW with its replica, injection and knee tail, the rings 0.26 mW) and 1.31 mW from vddd. The level shifters take 0.21 mW against 0.12 mW in the budget, because the contention-free latch has about twice the nodes of a plain shifter. This is the first recorded attempt on the power row, which stays open.
+   The whole converter took 1.98 mW at tt with vin at 1.1 V (the worst level), against the 1.8 mW row: 0.67 mW from vdda (the V-to-I converter about 0.39 mW with its replica, injection and knee tail, the rings 0.26 mW) and 1.31 mW from vddd. This was the first recorded attempt on the power row. The second attempt redrew the level shifter, whose 14 copies then took 0.146 mW instead of 0.181 mW with recorded tt ring waveforms played into them, but the converter bench at tt still gives 1.99 mW (vdda 0.67 mW, vddd 1.32 mW), because the rings run 0.7 % faster on the lighter load and the flip-flops, gates and clock buffer dominate vddd. The clock buffer alone offers 46 uW: a clkbuf_4 in place of the clkbuf_16 takes 296 uW against 342 uW with the 28 flip-flops clocked and their data still, at 214 ps instead of 122 ps of latency (one clock tree deck at tt). The row stays open.

@@ -76,8 +76,8 @@ Second review
    * - 10
      - Vref is divided from vdda, so at ss, -40 C, 1.89 V with res high each ring gets only about 12 uA at vin = 0.7 V, its supply falls, and the level shifter's pull-ups gain drive. No CI corner has slow, cold and high supply together.
      - high
-     - The level shifter cuts its pull-ups off once it has switched, so the input nfets never fight them. It switches from a ring supply of 0.565 V at that crossing, while the ring runs at about 0.83 V on 12 uA there. The tuning bench at that crossing measures 12.1 uA per ring at 0.7 V, all fourteen shifters toggling, span 86.4 MHz and linearity 0.47 %.
-     - Tuning bench at ss_cold with vdd at 1.89 V (``signoff sim``). The converter bench does not start at that crossing (open, see ``signoff/pending``).
+     - The level shifter floats the node that must fall next and lets a node rise only once its own input has nearly turned off, so the input nfets never fight a pull-up. It switches from a ring swing of 0.65 V at that crossing on slow 0.2 V/ns ramps, while the ring runs at about 0.83 V on 12 uA there. The tuning bench at that crossing measures 12.1 uA per ring at 0.7 V, span 86.4 MHz and linearity 0.47 %, and the edges bench there gives one shifter switching per ring edge at 0.7, 0.9 and 1.1 V (ring 0.46 %, sampled 3.6 %). The converter bench at that crossing counts within 0.04 % of 14 codes at 0.7, 0.9 and 1.1 V.
+     - Row ``min_pulse_high_supply`` of the project's own: the tuning bench at ss_cold with vdd at 1.89 V, shortest level shifter output pulse at least one clock period. The converter bench at that crossing was run with ``signoff sim`` (``--corner ss_cold --at vdd=1.89``) and is not in CI.
    * - 11
      - Every row sits in a configuration of kind models, so the drawn core would never get DRC, LVS or an extracted edge row.
      - high

@@ -11,8 +11,9 @@ proc near {value expected tolerance} {
 
 # A run of two ideal seven-stage rings. Each level is {vin seconds frequency current}.
 # Stage k of the master crosses at k T/14 with alternating direction; slave stage k
-# crosses half a stage later, plus offsets(k) of a stage delay.
-proc synthetic_run {file levels {offsets {}} {step 20e-12} {extra {}}} {
+# crosses half a stage later, plus offsets(k) of a stage delay. The level shifter
+# outputs listed in glitching (0 to 6 master, 7 to 13 slave) switch three times per edge.
+proc synthetic_run {file levels {offsets {}} {step 20e-12} {glitching {}}} {
     global pi
     set vdd 1.8
     set channel [open $file w]
@@ -50,8 +51,13 @@ proc synthetic_run {file levels {offsets {}} {step 20e-12} {extra {}}} {
             lappend row [expr {$clock_phase < $share ? $low + 1 : $low}] 150e-6 300e-6 $vdd
             # level shifter outputs: full swing, with edges of about 100 ps
             set shifted {}
+            set index 0
             foreach value [concat $master $slave] {
+                if {$index in $glitching} {
+                    set value [expr {$value * ($value * $value - 0.04) / 0.04}]
+                }
                 lappend shifted [expr {0.5 * $vdd * (1 + tanh($value / 0.05))}]
+                incr index
             }
             lappend row {*}$shifted {*}$shifted
             puts $channel " [join $row { }]"
@@ -134,6 +140,12 @@ test edges-short {a level too short for four periods fails} -body {
     synthetic_run [file join $scratch edges_short.dat] {{0.70 110e-9 40e6 20e-6}}
     lassign [run_script edges.tcl {edges_short.dat 0 20e-9 1}] status output
     list $status [string match "*periods after settling*" $output] [figure $output error_pct]
+} -result {1 1 missing}
+
+test edges-glitch {a level shifter that switches three times per ring edge fails the run} -body {
+    synthetic_run [file join $scratch edges_glitch.dat] $edge_levels {} 20e-12 {10}
+    lassign [run_script edges.tcl {edges_glitch.dat 0 20e-9 3}] status output
+    list $status [string match "*level shifter of slave stage 3 switches*" $output] [figure $output error_pct]
 } -result {1 1 missing}
 
 # mismatch

@@ -23,7 +23,7 @@ RESULTS_TABLE
 | Command | What it does |
 |---|---|
 | `make signoff` | builds the netlists and the co-simulation, then runs `signoff run signoff/haviq.toml` whole |
-| `make test` | builds everything, runs the unit tests (`make unit`), runs `signoff run signoff/haviq.toml` whole and prints `signoff/pending` |
+| `make test` | builds everything, runs the unit tests (`make unit`), prints `signoff/pending` and runs `signoff run signoff/haviq.toml` whole |
 
 CI runs `.ci/run`, which installs the Debian packages it uses and calls `make test`.
 
