@@ -16,7 +16,28 @@ The technique follows L. M. Alvero-González, L. Hernández and E. Gutiérrez, "
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/haviq.toml`, made by `.ci/run` on a clean clone of commit f241dbb on 2026-12-22. Every block is simulated from its schematic netlist, since nothing is drawn yet. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.71 V, -40 C, res and cap high) and ff_hot (ff, 1.89 V, 125 C, res and cap low).
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| span | tuning.span_mhz | at least 70 MHz | 88.7 | 86.7 | 81.8 | schematic | met |
+| fmax | tuning.fmax_mhz | at most 195 MHz | 124.6 | 117.7 | 115.4 | schematic | met |
+| linearity | tuning.linearity_pct | at most 0.5 % | 0.326 | 0.444 | 0.388 | schematic | met |
+| noise | noise.vin_uvrms | at most 40 uV | 34.4 | 34.5 | 36.9 | schematic | met |
+| edge | edges.error_pct | at most 5 % | 0.42 | 0.47 | 0.32 | schematic | met |
+| edge_mismatch | mismatch.error_pct, sigma of 30 samples | at most 3 % | 0.44 | | | schematic | met |
+| power | converter.power_mw | at most 1.8 mW (tt) | 1.99 | | | schematic | missed, open |
+| startup | startup.oscillating | 1 | 1 | 1 | 1 | schematic | met |
+| startup_stretch | startup.settle_ns | at most 200 ns (stretch) | 50.2 | 59.1 | 52.9 | schematic | met |
+| function_typical | converter.code_error_pct | at most 2 % (tt) | 0.018 | | | schematic | met |
+| function | converter.code_error_pct | at most 2 % | 0.018 | 0.037 | 0.023 | schematic | met |
+| overrange (own) | overrange.fmax_mhz, vin at 1.3 V and at vdda | at most 195 MHz | 153.3 | 142.5 | 131.5 | schematic | met |
+| min_pulse (own) | tuning.min_pulse_ns | at least 2.5 ns | 3.96 | 4.16 | 4.30 | schematic | met |
+| min_pulse_high_supply (own) | tuning.min_pulse_ns at 1.89 V | at least 2.5 ns (ss_cold) | | 4.39 | | schematic | met |
+| sndr, sndr_stretch, sqnr_gain, model_agreement | model.* | see the specification | | | | | open, the model is not built |
+| logic_bench, logic_reset, setup_slack, hold_slack, route | logic.*, flow.* | see the specification | | | | | open, the logic bench and flow are not built |
+
+The verdict of that run is SIGNOFF OPEN: every row that fails stands in `signoff/pending` with its reason.
 
 ## Commands
 
@@ -44,4 +65,16 @@ The project needs the tool `signoff`, the machine's sign-off command, which judg
 
 ## Bench CPU time
 
-BENCH_TIMES
+Each figure is the wall time of one single-threaded ngspice run at tt in the sign-off run above, where eight runs shared the eight cores. The whole sign-off run took 40 minutes of wall time.
+
+| Bench | Time at tt | Budget in the plan |
+|---|---|---|
+| tuning | 8.9 min | 4 min |
+| edges | 14.2 min | 2 min |
+| noise | 2.3 min | 10 s |
+| startup | 7.3 min | 1 min |
+| converter | 18.9 min | 6 min |
+| mismatch, one sample | 2.5 min (median of 30, 1.9 to 3.0 min) | 40 s |
+| overrange | 2.9 min | none |
+
+Every bench is over its budget, and this is listed in `signoff/pending` (`bench_time`). Every bench carries the two rings and the fourteen level shifters with their flip-flops as transistors, and the noise bench runs a transient of the rings before its three noise analyses. The converter bench took 14.5 minutes of CPU at tt when run alone with `signoff sim`.
