@@ -87,6 +87,9 @@ Cut timing
 Cut from the output at slow ring edges
    With the cut driven from the output, the shifter switched three times per ring edge at ff_hot with vin at 0.7 V, and the sampled edge figure of the edges bench read 36 % while the ring stood at 0.6 %. The ring supply there is 0.67 V and the inputs cross at 0.47 V, where both lvt input nfets still conduct about 20 uA. Once the output had cut the risen node's pull-up, that node's own input pulled it back down, which re-enabled the other pull-up and flipped the output back, two or three times 0.3 to 0.5 ns apart. Recorded ring waveforms played into one shifter through ideal sources gave the same three crossings, so kickback onto the ring was not the cause. The cuts are now set by a NOR latch that moves only once a node has fully risen, the pull-ups are weak hvt devices (W = 0.42 um, L = 0.5 um) that let a node rise only once its own input has nearly turned off, and the output gate is out = !(bb (a + m)). The shifter now switches once per edge at tt, ss_cold, ff_hot and ss, -40 C, 1.89 V, at 0.7, 0.9 and 1.1 V (edges bench), and the 14 shifters take 0.146 mW at tt and 1.1 V instead of 0.181 mW (recorded tt ring waveforms played into the shifters). The edges bench now fails when a shifter switches more often than its ring stage crosses, and the tuning bench's shortest output pulse is a row at every corner.
 
+Converter bench stopped at the slow, cold, high-supply crossing
+   With the earlier shifter the converter bench stopped at its first time step at ss, -40 C, 1.89 V, res high, with ngspice reporting too many alternations between the analog and event-driven solutions at the logic bridges. Hysteresis on the bridge thresholds and a higher alternation limit did not help. With the redrawn shifter the bench runs there and counts within 0.037 % of 14 codes (``signoff sim`` with ``--at vdd=1.89``). The cause was not isolated further.
+
 Keepers
    Diode and half-latch keepers stalled the input nfets at low ring supply, with nodes stuck at 0.8 V to 1.0 V at tt and 0.5 V of swing. Without keepers a high node drooped to 1.24 V at ff_hot with the ring stopped and drew 10 uA. The keeper is an off lvt pfet (W = 2 um) used as a leakage source through minimum hvt switches, which restores a drooping high node to 1.7 V to 1.8 V at ff_hot and is negligible when cold.
 
