@@ -10,9 +10,11 @@
 .include ../spice/samplers.spice
 .include ../spice/haviq.spice
 
-* supplies
+* one supply for each part, so that the power splits by part
 vdda vdda 0 {vdd}
+vdds vdds 0 {vdd}
 vddd vddd 0 {vdd}
+vddc vddc 0 {vdd}
 
 * input through the sensing network's 1 kohm: the rings start at 0.7 V, then each level
 * settles 60 ns before 100 clocks are counted
@@ -32,7 +34,7 @@ ven enable_source 0 pwl(0 0 20n 0 20.1n {vdd})
 ren enable_source en 1k
 vrst reset_source 0 pwl(0 0 40n 0 40.1n {vdd})
 
-xdut vdda vddd 0 vin ibias clk en
+xdut vdda vdds vddd vddc 0 vin ibias clk en
 + toggle0 toggle1 toggle2 toggle3 toggle4 toggle5 toggle6
 + toggle7 toggle8 toggle9 toggle10 toggle11 toggle12 toggle13 haviq
 
@@ -69,13 +71,15 @@ set num_threads=1
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save v(vin_source) v(xdut.xm0) v(xdut.ym0) v(count3) v(count2) v(count1) v(count0) i(vdda) i(vddd)
+save v(vin_source) v(xdut.xm0) v(xdut.ym0) v(count3) v(count2) v(count1) v(count0) i(vdda) i(vdds) i(vddd) i(vddc)
 tran 100p 1152n
 let level = v(vin_source)
 let dm0 = v(xdut.xm0) - v(xdut.ym0)
 let count = 8 * v(count3) + 4 * v(count2) + 2 * v(count1) + v(count0)
 let idda = -i(vdda)
+let idds = -i(vdds)
 let iddd = -i(vddd)
-wrdata converter.dat level dm0 count idda iddd
+let iddc = -i(vddc)
+wrdata converter.dat level dm0 count idda idds iddd iddc
 .endc
 .end

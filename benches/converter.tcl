@@ -10,6 +10,9 @@ measure::main {
     }
 
     set vdd [measure::supply]
+
+    # V-to-I with rings, level shifters, flip-flops with their xor gates, clock buffer
+    set supplies {analog idda shifters idds flops iddd clock iddc}
     set master [measure::crossings $times [measure::column $table dm0] 0.0 0.05]
     set errors {}
     set powers {}
@@ -23,12 +26,17 @@ measure::main {
         set count [measure::mean $times [measure::column $table count] $from $to]
         set expected [expr {28.0 * [measure::frequency $master $from $to] * $clock}]
         set error [expr {100.0 * ($count - $expected) / 14.0}]
-        set power [expr {1e3 * $vdd * ([measure::mean $times [measure::column $table idda] $from $to] \
-            + [measure::mean $times [measure::column $table iddd] $from $to])}]
+        set level [string map {. v} [format %.2f $vin]]
+        set power 0.0
+        set parts {}
+        foreach {part current} $supplies {
+            set share [expr {1e3 * $vdd * [measure::mean $times [measure::column $table $current] $from $to]}]
+            set power [expr {$power + $share}]
+            lappend parts power_${part}_${level}_mw $share
+        }
         lappend errors $error
         lappend powers $power
-        set level [string map {. v} [format %.2f $vin]]
-        lappend figures count_${level} $count expected_${level} $expected code_error_${level}_pct $error power_${level}_mw $power
+        lappend figures count_${level} $count expected_${level} $expected code_error_${level}_pct $error power_${level}_mw $power {*}$parts
     }
 
     lappend figures \

@@ -1,6 +1,6 @@
 * one ring stage: level shifter, two flip-flops and the toggle xor
-.subckt sampler vddd vss clk inp inn toggle
-xshift vddd vss inp inn phase lvlshift
+.subckt sampler vdds vddd vss clk inp inn toggle
+xshift vdds vss inp inn phase lvlshift
 xnow clk phase vss vss vddd vddd now sky130_fd_sc_hd__dfxtp_1
 xlast clk now vss vss vddd vddd last sky130_fd_sc_hd__dfxtp_1
 xtoggle now last vss vss vddd vddd toggle sky130_fd_sc_hd__xor2_1

@@ -17,7 +17,7 @@ proc synthetic_run {file levels {offsets {}} {step 20e-12} {glitching {}}} {
     global pi
     set vdd 1.8
     set channel [open $file w]
-    set names {time level dm0 dm1 dm2 dm3 dm4 dm5 dm6 ds0 ds1 ds2 ds3 ds4 ds5 ds6 im vrm vrs count idda iddd en}
+    set names {time level dm0 dm1 dm2 dm3 dm4 dm5 dm6 ds0 ds1 ds2 ds3 ds4 ds5 ds6 im vrm vrs count idda idds iddd iddc en}
     for {set phase 0} {$phase < 14} {incr phase} {
         lappend names d$phase
     }
@@ -48,7 +48,7 @@ proc synthetic_run {file levels {offsets {}} {step 20e-12} {glitching {}}} {
             set low [expr {floor($mean)}]
             set share [expr {$mean - $low}]
             set clock_phase [expr {fmod($time, 2.5e-9 * 4) / (2.5e-9 * 4)}]
-            lappend row [expr {$clock_phase < $share ? $low + 1 : $low}] 150e-6 300e-6 $vdd
+            lappend row [expr {$clock_phase < $share ? $low + 1 : $low}] 150e-6 20e-6 300e-6 30e-6 $vdd
             # level shifter outputs: full swing, with edges of about 100 ps
             set shifted {}
             set index 0
@@ -174,11 +174,17 @@ test overrange-worst {the faster level sets fmax, in either order} -body {
 
 # converter
 
-test converter-known {mean counts match 28 f Ts and power adds both supplies} -body {
+test converter-known {mean counts match 28 f Ts and power adds the four supplies} -body {
     synthetic_run [file join $scratch converter.dat] {{0.70 300e-9 30e6 20e-6} {0.90 300e-9 80e6 50e-6} {1.10 300e-9 130e6 80e-6}} {} 25e-12
     lassign [run_script converter.tcl {converter.dat 0 40e-9 3 2.5e-9 100}] status output
     list $status [expr {[figure $output code_error_pct] < 0.2}] [near [figure $output count_1v10] 9.1 0.02] \
-        [near [figure $output power_mw] [expr {1.8 * 450e-3}] 1e-6] [near [figure $output power_mean_mw] 0.81 1e-6]
+        [near [figure $output power_mw] [expr {1.8 * 500e-3}] 1e-6] [near [figure $output power_mean_mw] 0.9 1e-6]
+} -result {0 1 1 1 1}
+
+test converter-split {each part's power comes from its own supply} -body {
+    lassign [run_script converter.tcl {converter.dat 0 40e-9 3 2.5e-9 100}] status output
+    list $status [near [figure $output power_analog_1v10_mw] 0.27 1e-6] [near [figure $output power_shifters_1v10_mw] 0.036 1e-6] \
+        [near [figure $output power_flops_0v70_mw] 0.54 1e-6] [near [figure $output power_clock_0v90_mw] 0.054 1e-6]
 } -result {0 1 1 1 1}
 
 test converter-short {a level shorter than 100 clocks fails} -body {
