@@ -42,3 +42,26 @@ test: all unit
 
 clean:
 	rm -rf build
+
+# matched core: Magic layout, its schematic netlist and a picture
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout core-image
+
+layout: build/layout/core.gds build/netlist/core.spice
+
+# magic exits 0 after a script error, so the GDS is removed first and checked after
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/core.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 $(@D)/core.log; exit 1; }
+
+build/netlist/core.spice: build/netlist/ring_stage.spice build/netlist/interp.spice spice/ring.spice spice/core.spice
+	@mkdir -p $(@D)
+	{ echo "* core: master ring, slave ring and interpolation network"; cat $^; } > $@
+
+core-image: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds layout/core_image.py
+	$(PYTHON_EXE) layout/core_image.py $< $@
