@@ -6,7 +6,7 @@ COSIM := build/cosim/dsp_cosim
 
 .PHONY: all netlist cosim unit signoff test clean
 
-all: netlist cosim
+all: netlist layout cosim
 
 netlist: $(NETLISTS)
 

@@ -1,10 +1,7 @@
 * haviq converter: whole circuit with the summation logic, three DC levels
 .include ../build/netlist/vtoi.spice
-.include ../build/netlist/ring_stage.spice
-.include ../build/netlist/interp.spice
 .include ../build/netlist/lvlshift.spice
-.include ../spice/ring.spice
-.include ../spice/core.spice
+.include ../build/netlist/core.spice
 .include ../spice/ring_wires.spice
 .include ../spice/sampler.spice
 .include ../spice/samplers.spice

@@ -1,10 +1,7 @@
 * haviq mismatch: one sample of the interpolated edge at 125 MHz
 .include ../build/netlist/vtoi.spice
-.include ../build/netlist/ring_stage.spice
-.include ../build/netlist/interp.spice
 .include ../build/netlist/lvlshift.spice
-.include ../spice/ring.spice
-.include ../spice/core.spice
+.include ../build/netlist/core.spice
 .include ../spice/ring_wires.spice
 .include ring_loads.spice
 

@@ -1,10 +1,7 @@
 * haviq noise: V-to-I converter and mirror referred to vin, 10 kHz to 5 MHz
 .include ../build/netlist/vtoi.spice
-.include ../build/netlist/ring_stage.spice
-.include ../build/netlist/interp.spice
 .include ../build/netlist/lvlshift.spice
-.include ../spice/ring.spice
-.include ../spice/core.spice
+.include ../build/netlist/core.spice
 .include ring_loads.spice
 
 vdda vdda 0 {vdd}

@@ -1,7 +1,7 @@
 .subckt ring_wires vss vring_m vring_s xm0 xm1 xm2 xm3 xm4 xm5 xm6 ym0 ym1 ym2 ym3 ym4 ym5 ym6
 + xs0 xs1 xs2 xs3 xs4 xs5 xs6 ys0 ys1 ys2 ys3 ys4 ys5 ys6
-* core to level shifters, about 40 um of metal 2 at 0.1 fF/um each; these go once
-* the core is extracted with its pins at the sampler row
+* core pins to level shifters, about 40 um of metal 2 at 0.1 fF/um each, outside
+* the drawn core
 cwxm0 xm0 vss 4f
 cwxm1 xm1 vss 4f
 cwxm2 xm2 vss 4f
@@ -30,7 +30,7 @@ cwys3 ys3 vss 4f
 cwys4 ys4 vss 4f
 cwys5 ys5 vss 4f
 cwys6 ys6 vss 4f
-* ring supplies, about 200 um each
+* ring supplies from the V-to-I converter, about 200 um each
 cwvring_m vring_m vss 20f
 cwvring_s vring_s vss 20f
 .ends
