@@ -6,8 +6,8 @@
 .include ring_loads.spice
 
 * the top of the input range, where the ring runs fastest and a fixed skew is the
-* largest share of the edge spacing; the rings settle 150 ns from enable and are
-* measured over the next 60 ns (six periods or more)
+* largest share of the edge spacing; the rings settle 140 ns from enable and are
+* measured over the next 80 ns (six periods or more)
 vin vin_source 0 1.1
 rin vin_source vin 1k
 
@@ -47,7 +47,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vin_source) v(xm0) v(ym0) v(xs0) v(ys0) v(xm1) v(ym1) v(xs1) v(ys1) v(xm2) v(ym2) v(xs2) v(ys2) v(xm3) v(ym3) v(xs3) v(ys3) v(xm4) v(ym4) v(xs4) v(ys4) v(xm5) v(ym5) v(xs5) v(ys5) v(xm6) v(ym6) v(xs6) v(ys6)
 + v(lm0) v(ls0) v(lm1) v(ls1) v(lm2) v(ls2) v(lm3) v(ls3) v(lm4) v(ls4) v(lm5) v(ls5) v(lm6) v(ls6)
-tran 10p 210n
+tran 10p 230n
 let level = v(vin_source)
 let dm0 = v(xm0) - v(ym0)
 let dm1 = v(xm1) - v(ym1)
