@@ -65,3 +65,12 @@ core-image: doc/core_layout.png
 
 doc/core_layout.png: build/layout/core.gds layout/core_image.py
 	$(PYTHON_EXE) layout/core_image.py $< $@
+
+# the plan's six crossings, outside CI; signoff's verdict is kept in the table
+# rather than stopping the target, since a missed crossing is recorded, not hidden
+.PHONY: crossings
+crossings: all
+	@mkdir -p build
+	signoff run crossings/crossings.toml --only spec -j $$(nproc) > build/crossings.log 2>&1 || true
+	@tail -n 30 build/crossings.log
+	tclsh scripts/crossings_table.tcl crossings/crossings.toml build/signoff/crossings/spec/values.csv build/crossings.log doc/crossings.md

@@ -1,0 +1,82 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set script [file join $root scripts crossings_table.tcl]
+set scratch [makeDirectory crossings_runs]
+
+proc write {name text} {
+    global scratch
+    set path [file join $scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc read_back {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# two crossings, one row with a floor and one with a ceiling
+set config [write config.toml {kind = "models"
+[[corner]]
+name = "slow_hot"
+process = "ss"
+[[corner]]
+name = "fast_cold"
+process = "ff"
+[[spec]]
+name = "span"
+figure = "tuning.span_mhz"
+min = 70
+unit = "MHz"
+[[spec]]
+name = "noise"
+figure = "noise.vin_uvrms"
+max = 40
+unit = "uV"
+}]
+set log [write run.log "PASS  spec\nSIGNOFF FAIL crossings (not signed off)\n"]
+
+proc table {values} {
+    global script config log scratch
+    set out [file join $scratch crossings.md]
+    file delete $out
+    exec tclsh $script $config [write values.csv $values] $log $out
+    return [read_back $out]
+}
+
+test crossings-known {a met and a missed figure in both orders} -body {
+    set text [table "row,where,value,unit,netlist\nspan,slow_hot,59.9,MHz,extracted\nspan,fast_cold,97.4,MHz,extracted\nnoise,slow_hot,38,uV,extracted\nnoise,fast_cold,42.6,uV,extracted\n"]
+    list [regexp {\| span \| at least 70 MHz \| \*\*59.9\*\* missed \| 97.4 \|} $text] \
+        [regexp {\| noise \| at most 40 uV \| 38 \| \*\*42.6\*\* missed \|} $text] \
+        [regexp {2 of 4 figures are missed} $text] \
+        [regexp {SIGNOFF FAIL crossings} $text]
+} -result {1 1 1 1}
+
+test crossings-unmeasured {a row with no value is listed, not passed} -body {
+    set text [table "row,where,value,unit,netlist\nspan,slow_hot,80,MHz,extracted\nspan,fast_cold,81,MHz,extracted\nnoise,slow_hot,30,uV,extracted\n"]
+    list [regexp {\| noise \| at most 40 uV \| 30 \| not measured \|} $text] [regexp {1 of 4 figures} $text]
+} -result {1 1}
+
+test crossings-garbled-value {a value that is no number fails} -body {
+    table "row,where,value,unit,netlist\nspan,slow_hot,nan?,MHz,extracted\n"
+} -returnCodes error -match glob -result {*is not a number*}
+
+test crossings-unknown-crossing {a crossing outside the configuration fails} -body {
+    table "row,where,value,unit,netlist\nspan,tt,80,MHz,extracted\n"
+} -returnCodes error -match glob -result {*unknown crossing*}
+
+test crossings-bad-header {a file of another shape fails} -body {
+    table "corner,value\nslow_hot,80\n"
+} -returnCodes error -match glob -result {*unexpected header*}
+
+test crossings-no-verdict {a log without the verdict fails} -body {
+    exec tclsh $script $config [write values.csv "row,where,value,unit,netlist\n"] [write empty.log "crash\n"] [file join $scratch out.md]
+} -returnCodes error -match glob -result {*no verdict*}
+
+cleanupTests
