@@ -17,8 +17,8 @@ vddd vddd 0 {vdd}
 vddc vddc 0 {vdd}
 
 * input through the sensing network's 1 kohm: the rings start at 0.7 V, then each level
-* settles 60 ns before 100 clocks are counted
-vin vin_source 0 pwl(0 0.7 530n 0.7 531n 0.9 841n 0.9 842n 1.1 1152n 1.1)
+* settles 35 ns before 100 clocks are counted
+vin vin_source 0 pwl(0 0.7 401n 0.7 402n 0.9 687n 0.9 688n 1.1 973n 1.1)
 rin vin_source vin 1k
 
 * bias current into the pin from a 10 Mohm source
@@ -72,7 +72,29 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(vin_source) v(xdut.xm0) v(xdut.ym0) v(count3) v(count2) v(count1) v(count0) i(vdda) i(vdds) i(vddd) i(vddc)
-tran 100p 1152n
++ v(clk) v(xdut.xsamplers.ck)
+
+* the 100 ps step cap holds from 5 ns before each count to its end; with nostepsizelimit
+* set, ngspice caps the step at a fiftieth of the run instead, and it reads the setting
+* again at every resume
+set nostepsizelimit
+stop when time = 145n
+stop when time = 401n
+stop when time = 431n
+stop when time = 687n
+stop when time = 717n
+tran 100p 973n
+unset nostepsizelimit
+resume
+set nostepsizelimit
+resume
+unset nostepsizelimit
+resume
+set nostepsizelimit
+resume
+unset nostepsizelimit
+resume
+
 let level = v(vin_source)
 let dm0 = v(xdut.xm0) - v(xdut.ym0)
 let count = 8 * v(count3) + 4 * v(count2) + 2 * v(count1) + v(count0)
@@ -80,6 +102,8 @@ let idda = -i(vdda)
 let idds = -i(vdds)
 let iddd = -i(vddd)
 let iddc = -i(vddc)
-wrdata converter.dat level dm0 count idda idds iddd iddc
+let clock = v(clk)
+let flop_clock = v(xdut.xsamplers.ck)
+wrdata converter.dat level dm0 count idda idds iddd iddc clock flop_clock
 .endc
 .end

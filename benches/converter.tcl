@@ -14,6 +14,12 @@ measure::main {
     # V-to-I with rings, level shifters, flip-flops with their xor gates, clock buffer
     set supplies {analog idda shifters idds flops iddd clock iddc}
     set master [measure::crossings $times [measure::column $table dm0] 0.0 0.05]
+
+    # latency from the clk pin to the flip-flops' clock pins, rising edges at vdd/2
+    set clock_pin [measure::crossings $times [measure::column $table clock] [expr {$vdd / 2.0}] 0.1]
+    set flop_clock [measure::crossings $times [measure::column $table flop_clock] [expr {$vdd / 2.0}] 0.1]
+    set latencies {}
+
     set errors {}
     set powers {}
     set figures {}
@@ -23,6 +29,7 @@ measure::main {
         if {$to > $end} {
             error "converter: the level at vin $vin V holds fewer than $cycles clocks after settling"
         }
+        lappend latencies {*}[measure::delays $clock_pin $flop_clock 1 $from $to [expr {$clock / 2.0}]]
         set count [measure::mean $times [measure::column $table count] $from $to]
         set expected [expr {28.0 * [measure::frequency $master $from $to] * $clock}]
         set error [expr {100.0 * ($count - $expected) / 14.0}]
@@ -42,6 +49,7 @@ measure::main {
     lappend figures \
         code_error_pct [expr {abs([measure::worst $errors])}] \
         power_mw [tcl::mathfunc::max {*}$powers] \
-        power_mean_mw [expr {[tcl::mathop::+ {*}$powers] / [llength $powers]}]
+        power_mean_mw [expr {[tcl::mathop::+ {*}$powers] / [llength $powers]}] \
+        clock_latency_ps [expr {1e12 * [tcl::mathop::+ {*}$latencies] / [llength $latencies]}]
     measure::report $figures
 }

@@ -9,8 +9,9 @@
 .include ring_loads.spice
 
 * input through the sensing network's 1 kohm: the rings start at 0.7 V, then each
-* level settles 50 ns and is measured over the next 60 ns (over four periods)
-vin vin_source 0 pwl(0 0.7 420n 0.7 421n 0.9 530n 0.9 531n 1.1 640n 1.1)
+* level settles 25 ns; the windows (160, 66 and 42 ns) hold four periods of a ring
+* 15 % slower than at ss_cold
+vin vin_source 0 pwl(0 0.7 280n 0.7 281n 0.9 372n 0.9 373n 1.1 440n 1.1)
 rin vin_source vin 1k
 
 * supplies
@@ -49,7 +50,17 @@ set wr_singlescale
 set wr_vecnames
 save v(vin_source) v(xm0) v(ym0) v(xs0) v(ys0) v(xm1) v(ym1) v(xs1) v(ys1) v(xm2) v(ym2) v(xs2) v(ys2) v(xm3) v(ym3) v(xs3) v(ys3) v(xm4) v(ym4) v(xs4) v(ys4) v(xm5) v(ym5) v(xs5) v(ys5) v(xm6) v(ym6) v(xs6) v(ys6)
 + v(lm0) v(ls0) v(lm1) v(ls1) v(lm2) v(ls2) v(lm3) v(ls3) v(lm4) v(ls4) v(lm5) v(ls5) v(lm6) v(ls6)
-tran 10p 640n
+
+* the 10 ps step cap holds from 30 ns before the first window on; until then the rings
+* start up under nostepsizelimit, which caps the step at a fiftieth of the run. The level
+* shifters need about 10 ns of the fine step before their output edges are trustworthy
+* again, and ngspice reads the setting again at the resume.
+set nostepsizelimit
+stop when time = 90n
+tran 10p 440n
+unset nostepsizelimit
+resume
+
 let level = v(vin_source)
 let dm0 = v(xm0) - v(ym0)
 let dm1 = v(xm1) - v(ym1)

@@ -21,8 +21,9 @@ vddd vddd 0 {vdd}
 ibias vdda ibias 10u
 rbias vdda ibias 10meg
 
-* clock through 50 ohm, 100 ps edges
-vclk clock_source 0 pulse(0 {vdd} 0.6n 100p 100p 1.15n 2.5n)
+* clock through 50 ohm, 80 ps from 10 % to 90 %; the rounded edges of this source set
+* no breakpoints, at each of which ngspice would cut its step tenfold
+bclk clock_source 0 v = {vdd} * (0.5 + 0.5 * tanh(10.9 * sin(2 * pi * 400e6 * (time - 0.65n))))
 rclk clock_source clk 50
 
 * enable through 1 kohm after the operating point
@@ -48,8 +49,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vin_source) v(xm0) v(ym0) v(xm1) v(ym1) v(xm2) v(ym2) v(xm3) v(ym3) v(xm4) v(ym4) v(xm5) v(ym5) v(xm6) v(ym6) v(xs3) v(ys3)
-* a 50 ps step cap halves the run against 20 ps and moved sample 1's error by 0.007 %
-tran 50p 320n
+* a 50 ps step cap halves the run against 20 ps and moved sample 1's error by 0.007 %;
+* it holds from 5 ns before the window, and until then nostepsizelimit caps the step at
+* a fiftieth of the run
+set nostepsizelimit
+stop when time = 115n
+tran 50p 170n
+unset nostepsizelimit
+resume
 let level = v(vin_source)
 let dm0 = v(xm0) - v(ym0)
 let dm1 = v(xm1) - v(ym1)

@@ -8,8 +8,10 @@
 .include ../spice/ring_wires.spice
 .include ring_loads.spice
 
-* input through the sensing network's 1 kohm: the rings start at 1.3 V, then vin steps to vdda
-vin vin_source 0 pwl(0 1.3 300n 1.3 301n {vdd} 420n {vdd})
+* input through the sensing network's 1 kohm: the rings start at 1.3 V, then vin steps to
+* vdda. The windows open 140 ns after enable and 50 ns after the step, once f lies within
+* 0.3 % of its final value at tt (the current clamp settles slowly), and last 35 ns each.
+vin vin_source 0 pwl(0 1.3 185n 1.3 186n {vdd} 271n {vdd})
 rin vin_source vin 1k
 
 * supplies
@@ -20,8 +22,9 @@ vddd vddd 0 {vdd}
 ibias vdda ibias 10u
 rbias vdda ibias 10meg
 
-* clock through 50 ohm, 100 ps edges
-vclk clock_source 0 pulse(0 {vdd} 0.6n 100p 100p 1.15n 2.5n)
+* clock through 50 ohm, 80 ps from 10 % to 90 %; the rounded edges of this source set
+* no breakpoints, at each of which ngspice would cut its step tenfold
+bclk clock_source 0 v = {vdd} * (0.5 + 0.5 * tanh(10.9 * sin(2 * pi * 400e6 * (time - 0.65n))))
 rclk clock_source clk 50
 
 * enable through 1 kohm after the operating point
@@ -47,7 +50,22 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vin_source) v(xm0) v(ym0) v(xs0) v(ys0)
-tran 100p 420n
+
+* the 100 ps step cap holds from 5 ns before each window to its end; with nostepsizelimit
+* set, ngspice caps the step at a fiftieth of the run instead, and it reads the setting
+* again at every resume
+set nostepsizelimit
+stop when time = 145n
+stop when time = 186n
+stop when time = 231n
+tran 100p 271n
+unset nostepsizelimit
+resume
+set nostepsizelimit
+resume
+unset nostepsizelimit
+resume
+
 let level = v(vin_source)
 let dm0 = v(xm0) - v(ym0)
 let ds0 = v(xs0) - v(ys0)

@@ -1,4 +1,4 @@
-* haviq startup: both rings from enable at vin = 0.7 V over 1 us
+* haviq startup: both rings from enable at vin = 0.7 V over 700 ns
 .include ../build/netlist/vtoi.spice
 .include ../build/netlist/ring_stage.spice
 .include ../build/netlist/interp.spice
@@ -19,12 +19,13 @@ vddd vddd 0 {vdd}
 ibias vdda ibias 10u
 rbias vdda ibias 10meg
 
-* clock through 50 ohm, 100 ps edges
-vclk clock_source 0 pulse(0 {vdd} 0.6n 100p 100p 1.15n 2.5n)
+* clock through 50 ohm, 80 ps from 10 % to 90 %; the rounded edges of this source set
+* no breakpoints, at each of which ngspice would cut its step tenfold
+bclk clock_source 0 v = {vdd} * (0.5 + 0.5 * tanh(10.9 * sin(2 * pi * 400e6 * (time - 0.65n))))
 rclk clock_source clk 50
 
 * enable through 1 kohm after the operating point
-ven enable_source 0 pwl(0 0 100n 0 100.1n {vdd})
+ven enable_source 0 pwl(0 0 20n 0 20.1n {vdd})
 ren enable_source en 1k
 
 * converter, rings, their wires, and the level shifters with their first flip-flops
@@ -46,7 +47,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(enable_source) v(vring_m) v(vring_s) v(xm0) v(ym0) v(xs0) v(ys0) v(xm1) v(ym1) v(xs1) v(ys1) v(xm2) v(ym2) v(xs2) v(ys2) v(xm3) v(ym3) v(xs3) v(ys3) v(xm4) v(ym4) v(xs4) v(ys4) v(xm5) v(ym5) v(xs5) v(ys5) v(xm6) v(ym6) v(xs6) v(ys6)
-tran 50p 1100n
+
+* a 200 ps step cap holds over the first 300 ns after enable, where the rings start and
+* settle, and nostepsizelimit then caps the step at a fiftieth of the run, which still
+* resolves the period to the 0.5 % that the frequency check needs; ngspice reads the
+* setting again at the resume
+stop when time = 320n
+tran 200p 720n
+set nostepsizelimit
+resume
+
 let en = v(enable_source)
 let vrm = v(vring_m)
 let vrs = v(vring_s)

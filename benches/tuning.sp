@@ -9,8 +9,9 @@
 .include ring_loads.spice
 
 * input through the sensing network's 1 kohm: the rings start at 0.7 V, then each
-* level settles 40 ns and is measured over the next 120 ns
-vin vin_source 0 pwl(0 0.7 420n 0.7 421n 0.75 580n 0.75 581n 0.8 740n 0.8 741n 0.85 900n 0.85 901n 0.9 1060n 0.9 1061n 0.95 1220n 0.95 1221n 1.0 1380n 1.0 1381n 1.05 1540n 1.05 1541n 1.1 1700n 1.1)
+* level settles 35 ns; every window holds three periods of a ring 15 % slower than
+* at ss_cold
+vin vin_source 0 pwl(0 0.7 255n 0.7 256n 0.75 375n 0.75 376n 0.8 478n 0.8 479n 0.85 570n 0.85 571n 0.9 653n 0.9 654n 0.95 730n 0.95 731n 1.0 803n 1.0 804n 1.05 872n 1.05 873n 1.1 938n 1.1)
 rin vin_source vin 1k
 
 * supplies
@@ -21,8 +22,9 @@ vddd vddd 0 {vdd}
 ibias vdda ibias 10u
 rbias vdda ibias 10meg
 
-* clock through 50 ohm, 100 ps edges
-vclk clock_source 0 pulse(0 {vdd} 0.6n 100p 100p 1.15n 2.5n)
+* clock through 50 ohm, 80 ps from 10 % to 90 %; the rounded edges of this source set
+* no breakpoints, at each of which ngspice would cut its step tenfold
+bclk clock_source 0 v = {vdd} * (0.5 + 0.5 * tanh(10.9 * sin(2 * pi * 400e6 * (time - 0.65n))))
 rclk clock_source clk 50
 
 * enable through 1 kohm after the operating point
@@ -49,7 +51,64 @@ set wr_singlescale
 set wr_vecnames
 save v(vin_source) v(xm0) v(ym0) xvtoi:iring_m#branch
 + v(lm0) v(ls0) v(lm1) v(ls1) v(lm2) v(ls2) v(lm3) v(ls3) v(lm4) v(ls4) v(lm5) v(ls5) v(lm6) v(ls6)
-tran 100p 1700n
+
+* the 100 ps step cap holds from 5 ns before each window to its end; with nostepsizelimit
+* set, ngspice caps the step at a fiftieth of the run instead, and it reads the setting
+* again at every resume
+set nostepsizelimit
+stop when time = 135n
+stop when time = 255n
+stop when time = 285n
+stop when time = 375n
+stop when time = 405n
+stop when time = 478n
+stop when time = 508n
+stop when time = 570n
+stop when time = 600n
+stop when time = 653n
+stop when time = 683n
+stop when time = 730n
+stop when time = 760n
+stop when time = 803n
+stop when time = 833n
+stop when time = 872n
+stop when time = 902n
+tran 100p 938n
+unset nostepsizelimit
+resume
+set nostepsizelimit
+resume
+unset nostepsizelimit
+resume
+set nostepsizelimit
+resume
+unset nostepsizelimit
+resume
+set nostepsizelimit
+resume
+unset nostepsizelimit
+resume
+set nostepsizelimit
+resume
+unset nostepsizelimit
+resume
+set nostepsizelimit
+resume
+unset nostepsizelimit
+resume
+set nostepsizelimit
+resume
+unset nostepsizelimit
+resume
+set nostepsizelimit
+resume
+unset nostepsizelimit
+resume
+set nostepsizelimit
+resume
+unset nostepsizelimit
+resume
+
 let level = v(vin_source)
 let dm0 = v(xm0) - v(ym0)
 let im = -i(xvtoi:iring_m)

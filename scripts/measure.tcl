@@ -188,6 +188,7 @@ proc measure::deviation {xs ys} {
 # stage -> {time direction} lists.
 # With strict off, a slave crossing that no master pair brackets gets the
 # error "none" instead of stopping the measurement (a ring still starting).
+# A pair that ends after the window is left out, since the input may step there.
 proc measure::edge_errors {master slave stages from to {strict 1}} {
     set errors {}
     dict for {stage crossings} $slave {
@@ -207,6 +208,9 @@ proc measure::edge_errors {master slave stages from to {strict 1}} {
                     continue
                 }
                 error "measure: slave stage $stage at $time s lies between no master crossings of stages $stage and $next"
+            }
+            if {$after > $to} {
+                continue
             }
             lappend errors [list $stage $direction [expr {100.0 * ($time - 0.5 * ($before + $after)) / ($after - $before)}] $time]
         }
@@ -348,6 +352,35 @@ proc measure::stage_crossings {table prefix stages {level 0.0} {hysteresis 0.05}
     set result [dict create]
     for {set stage 0} {$stage < $stages} {incr stage} {
         dict set result $stage [measure::crossings $times [measure::column $table $prefix$stage] $level $hysteresis]
+    }
+    return $result
+}
+
+# Delay from each reference crossing of one direction inside a window to the next
+# crossing of the follower in the same direction. A follower later than limit
+# would be paired with the wrong edge, so it fails instead.
+proc measure::delays {reference follower direction from to limit} {
+    set result {}
+    foreach crossing [measure::within $reference $from $to] {
+        lassign $crossing time sense
+        if {$sense != $direction} {
+            continue
+        }
+        set next {}
+        foreach candidate $follower {
+            lassign $candidate when way
+            if {$way == $direction && $when >= $time} {
+                set next $when
+                break
+            }
+        }
+        if {$next eq {} || $next - $time > $limit} {
+            error "measure: no follower crossing within $limit s of the reference crossing at $time s"
+        }
+        lappend result [expr {$next - $time}]
+    }
+    if {[llength $result] == 0} {
+        error "measure: no reference crossing between $from and $to s"
     }
     return $result
 }

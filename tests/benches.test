@@ -13,11 +13,12 @@ proc near {value expected tolerance} {
 # Stage k of the master crosses at k T/14 with alternating direction; slave stage k
 # crosses half a stage later, plus offsets(k) of a stage delay. The level shifter
 # outputs listed in glitching (0 to 6 master, 7 to 13 slave) switch three times per edge.
-proc synthetic_run {file levels {offsets {}} {step 20e-12} {glitching {}}} {
+# The 400 MHz clock reaches the flip-flops latency later.
+proc synthetic_run {file levels {offsets {}} {step 20e-12} {glitching {}} {latency 180e-12}} {
     global pi
     set vdd 1.8
     set channel [open $file w]
-    set names {time level dm0 dm1 dm2 dm3 dm4 dm5 dm6 ds0 ds1 ds2 ds3 ds4 ds5 ds6 im vrm vrs count idda idds iddd iddc en}
+    set names {time level dm0 dm1 dm2 dm3 dm4 dm5 dm6 ds0 ds1 ds2 ds3 ds4 ds5 ds6 im vrm vrs count idda idds iddd iddc en clock flop_clock}
     for {set phase 0} {$phase < 14} {incr phase} {
         lappend names d$phase
     }
@@ -49,6 +50,8 @@ proc synthetic_run {file levels {offsets {}} {step 20e-12} {glitching {}}} {
             set share [expr {$mean - $low}]
             set clock_phase [expr {fmod($time, 2.5e-9 * 4) / (2.5e-9 * 4)}]
             lappend row [expr {$clock_phase < $share ? $low + 1 : $low}] 150e-6 20e-6 300e-6 30e-6 $vdd
+            lappend row [expr {0.5 * $vdd * (1 + sin(2 * $pi * $time / 2.5e-9))}] \
+                [expr {0.5 * $vdd * (1 + sin(2 * $pi * ($time - $latency) / 2.5e-9))}]
             # level shifter outputs: full swing, with edges of about 100 ps
             set shifted {}
             set index 0
@@ -186,6 +189,17 @@ test converter-split {each part's power comes from its own supply} -body {
     list $status [near [figure $output power_analog_1v10_mw] 0.27 1e-6] [near [figure $output power_shifters_1v10_mw] 0.036 1e-6] \
         [near [figure $output power_flops_0v70_mw] 0.54 1e-6] [near [figure $output power_clock_0v90_mw] 0.054 1e-6]
 } -result {0 1 1 1 1}
+
+test converter-latency {the flip-flops' clock lags the clk pin by the known latency} -body {
+    lassign [run_script converter.tcl {converter.dat 0 40e-9 3 2.5e-9 100}] status output
+    list $status [near [figure $output clock_latency_ps] 180.0 0.5]
+} -result {0 1}
+
+test converter-inverted-clock {an inverted flip-flop clock fails without figures} -body {
+    synthetic_run [file join $scratch converter_inverted.dat] {{0.70 300e-9 30e6 20e-6} {0.90 300e-9 80e6 50e-6} {1.10 300e-9 130e6 80e-6}} {} 25e-12 {} [expr {180e-12 + 1.25e-9}]
+    lassign [run_script converter.tcl {converter_inverted.dat 0 40e-9 3 2.5e-9 100}] status output
+    list $status [string match "*no follower crossing*" $output] [figure $output clock_latency_ps] [figure $output code_error_pct]
+} -result {1 1 missing missing}
 
 test converter-short {a level shorter than 100 clocks fails} -body {
     lassign [run_script converter.tcl {converter.dat 0 40e-9 3 2.5e-9 120}] status output

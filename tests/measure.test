@@ -185,10 +185,56 @@ test edges-run-end {a slave crossing after the next stage's last crossing is lef
     llength [measure::edge_errors $master $slave 7 0 30e-9]
 } -result 41
 
+test edges-window-end {a slave crossing whose master pair ends after the window is left out} -body {
+    lassign [ring_crossings 7 8e-9 0.0 6] master slave
+    # slave stage 2 rises at 17.43 ns, between master stage 2 (17.14 ns) and stage 3 (17.71 ns)
+    list [llength [measure::edge_errors $master $slave 7 8e-9 17.5e-9]] \
+        [llength [measure::edge_errors $master $slave 7 8e-9 17.3e-9]] \
+        [llength [measure::edge_errors $master $slave 7 8e-9 17.8e-9]]
+} -result {16 16 17}
+
 test edges-none {a window with no slave crossing fails} -body {
     lassign [ring_crossings 7 8e-9 0.0 2] master slave
     measure::edge_errors $master $slave 7 100e-9 200e-9
 } -returnCodes error -match glob -result {measure: no slave crossing*}
+
+# delays
+
+test delays-known {unequal delays of rising edges, falling ones ignored} -body {
+    set reference {{1.0e-9 1} {2.25e-9 -1} {3.5e-9 1} {4.75e-9 -1} {6.0e-9 1}}
+    set follower {{1.2e-9 1} {2.3e-9 -1} {3.75e-9 1} {4.8e-9 -1} {6.3e-9 1}}
+    set found [measure::delays $reference $follower 1 0 10e-9 1.25e-9]
+    list [llength $found] [near [lindex $found 0] 200e-12 1e-15] [near [lindex $found 1] 250e-12 1e-15] \
+        [near [lindex $found 2] 300e-12 1e-15]
+} -result {3 1 1 1}
+
+test delays-falling {falling edges pair with falling edges} -body {
+    set reference {{1.0e-9 1} {2.25e-9 -1} {3.5e-9 1} {4.75e-9 -1}}
+    set follower {{1.2e-9 1} {2.3e-9 -1} {3.75e-9 1} {4.85e-9 -1}}
+    set found [measure::delays $reference $follower -1 0 10e-9 1.25e-9]
+    list [near [lindex $found 0] 50e-12 1e-15] [near [lindex $found 1] 100e-12 1e-15]
+} -result {1 1}
+
+test delays-window {only reference edges inside the window count} -body {
+    set reference {{1.0e-9 1} {3.5e-9 1} {6.0e-9 1}}
+    set follower {{1.1e-9 1} {3.7e-9 1} {6.3e-9 1}}
+    set found [measure::delays $reference $follower 1 2e-9 5e-9 1.25e-9]
+    list [llength $found] [near [lindex $found 0] 200e-12 1e-15]
+} -result {1 1}
+
+test delays-inverted {an inverted follower lies beyond the limit and fails} -body {
+    set reference {{1.0e-9 1} {2.25e-9 -1} {3.5e-9 1} {4.75e-9 -1}}
+    set follower {{1.2e-9 -1} {2.45e-9 1} {3.7e-9 -1} {4.95e-9 1}}
+    measure::delays $reference $follower 1 0 10e-9 1.25e-9
+} -returnCodes error -match glob -result {measure: no follower crossing within * of the reference crossing at 1.0e-9 s}
+
+test delays-missing {a follower that stops fails} -body {
+    measure::delays {{1.0e-9 1} {3.5e-9 1}} {{1.2e-9 1}} 1 0 10e-9 1.25e-9
+} -returnCodes error -match glob -result {measure: no follower crossing within * at 3.5e-9 s}
+
+test delays-empty {a window without reference edges fails} -body {
+    measure::delays {{1.0e-9 1}} {{1.2e-9 1}} 1 2e-9 5e-9 1.25e-9
+} -returnCodes error -match glob -result {measure: no reference crossing between*}
 
 # worst, pulses, plateaus
 
