@@ -57,6 +57,12 @@ Short interpolation strings
 Ring at the floor current
    At 2 uA the ring falls into a weak oscillation (66 mV of swing at tt) and stops at ff_hot. This lies below the input range, and the ring recovers full swing with its edges in the row as soon as the current rises. With hold asserted all of the floor current flows through stage 0's pfet into the hold nfet, and the held supply settles at 0.37 V (tt) to 0.12 V (ff_hot), still in a defined state. Not changed.
 
+Core layout
+-----------
+
+Heavy first wiring
+   The first drawn core (commit 5ceb3ed) carried 11.0 fF to 12.3 fF of extracted wiring on every master node (``signoff extract signoff/core.toml core``), and its rings ran at 84.2 MHz against 124.8 MHz for the schematic core, 0.674 of it (``signoff sim signoff/core.toml core_edges --corner tt``, vin 1.1 V). Every metal 3 track was drawn as long as the longest link (18.6 um) so that all nodes carried equal metal, the x and y tracks of one node ran side by side at 1.45 um over their whole length (2.4 fF between complements), every riser climbed the full row, and the cross-coupled bars stood 0.18 um apart. The tracks are now only as long as their links and lie on rows where neighbours are close in phase, the inputs enter at a second gate contact on the channel side, drains and gates are joined on local interconnect, and the string heads keep a single contact. At commit eeeaf7d the nodes carry 6.6 fF to 8.6 fF (master) and 7.2 fF to 9.3 fF (slave), 0.9 fF to 1.5 fF of it between complements, and the rings run at 97.7 MHz, 0.783 of the schematic, in the same bench. Much of what remains is set by the kit's devices: the two string heads of every node extract to 0.49 fF each, and the stage's own contacts and joins to about 3.3 fF (Core layout, Node capacitance).
+
 Benches
 -------
 
