@@ -31,14 +31,18 @@ unit: build/tests/dsp_popcount
 	tclsh tests/all.tcl
 	vvp -n build/tests/dsp_popcount
 
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+# every configuration runs even when an earlier one fails, and any failure fails the target
 signoff: all
-	signoff run signoff/haviq.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # the open items come first, so that they are printed whatever the verdict
 test: all unit
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/haviq.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -81,8 +81,8 @@ Second review
    * - 11
      - Every row sits in a configuration of kind models, so the drawn core would never get DRC, LVS or an extracted edge row.
      - high
-     - The core gets a configuration of kind analog with DRC, LVS and the two edge rows once it is drawn, and its extracted netlist replaces the schematic in the other benches.
-     - Open until the core is drawn (``core_layout`` in ``signoff/pending``).
+     - The drawn core has its own configuration of kind analog, and in the converter's configuration it is a leaf cell with its layout, so every bench simulates its extracted netlist.
+     - ``signoff/core.toml``: DRC, LVS and the ``core_edge`` row on the extracted core at the three corners. ``edge`` and ``edge_mismatch`` in ``signoff/haviq.toml`` on the extracted core.
    * - 12
      - The toggle input delay omitted the samplers' clock tree, so setup slack of the logic is overstated at the slow corner.
      - medium
@@ -93,3 +93,63 @@ Second review
      - medium
      - The mirror overdrive was checked at ss, -40 C, 1.71 V, res low: the input device has 0.14 V across it against 0.10 V of saturation voltage, and the mirror outputs 0.56 V against 0.42 V with the rings at 1.15 V. Linearity misses there (1.10 %) and at ff, 125 C, res high (0.89 %).
      - Tuning bench at both crossings, run outside CI; both linearity misses are open in ``signoff/pending``.
+
+Third review
+------------
+
+The budgets were worked again by arithmetic from the first circuit's measured figures, and the first circuit itself was read and rerun at tt. Findings 14 to 18 changed the plan. Findings 19 to 21 concern the project's benches and commands, and finding 22 came from the first extraction of the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The power allocation of 1.75 mW counted savings that no bench had measured. The measured clock buffer, level shifters and V-to-I overhead each came in above their share, and each MHz of f(1.1 V) costs about 9.4 uW spread over the samplers, the rings, the input branch and the level shifters. With measured parts the total stays above 1.8 mW at the old frequencies.
+     - high
+     - The power budget is rebuilt from the measured split, with f(1.1 V) and f(0.7 V) as the free variables, a clkbuf_4 clock buffer and a smaller V-to-I overhead.
+     - ``power`` row at tt. The converter bench prints the power of each part at each level beside ``power_mw``.
+   * - 15
+     - Span at ss and at ff, both at 125 C with res high, scales with 1/Rs, and Rs there is about 1.2 times its typical value. Reaching 70 MHz at these crossings needs about 100 MHz of span at tt, which the power row cannot afford.
+     - high
+     - No crossing target above the specification. Both crossings are listed with this analysis and their best figures while span rests on Rs. No limit is eased.
+     - ``make crossings`` (``doc/crossings.md``) and the rows of both crossings in ``signoff/pending``.
+   * - 16
+     - The noise budget took the mirror's contribution as about equal to that of Rs, but the mirror diode alone gives 1.8 times the power of Rs. At ff, 125 C with res high the noise scales with the resistor and comes near 42.6 uVrms.
+     - high
+     - Noise budget restated from the measured contributions. The ring current is cut by the mirror ratio rather than by Rs.
+     - ``noise`` row at every corner, and the noise bench at ff_hot_reshigh in ``make crossings``.
+   * - 17
+     - The CPU budget broke once the drawn core, the model and the faults were counted: the converter bench cannot go below three levels of 100 clocks, and a fault reruns its row at every corner.
+     - medium
+     - Each bench cut to the shortest run that still measures its figure to a tenth of its limit, with a per-bench budget and CI under 45 minutes on 8 cores.
+     - The README's bench time table, the Benches section of the design notes, and the wall time of ``.ci/run``.
+   * - 18
+     - In a straight row the links and strings that close the ring cross the whole row, about 17 fF against 3 fF on the other nodes. Those nodes slew more slowly and the interpolated edge moves by about 8 % of its spacing.
+     - medium
+     - Both rows in folded order (0, 6, 1, 5, 2, 4, 3), the slave mirrored the same way, so every link and string spans at most two pitches.
+     - ``core_edge`` row on the extracted core in ``signoff/core.toml``, and ``edge`` in ``signoff/haviq.toml``.
+   * - 19
+     - No bench printed the power split, so the power analysis rested on waveforms played into parts outside CI.
+     - medium
+     - Each part of the converter has its own supply pin (vdda, vdds, vddd, vddc), and the converter bench prints each part's power at every level.
+     - ``converter`` bench, figures ``power_analog``, ``power_shifters``, ``power_flops`` and ``power_clock`` at each level.
+   * - 20
+     - Linearity at tt rested on cancelling a V-to-I curvature of about -3 % against a ring curvature of about +3 %. The two follow different device parameters, so the crossings pulled them apart to 0.55 % to 1.10 %.
+     - high
+     - The tuning bench prints both curvatures at every run, and every crossing is run by one command with its misses kept in the table.
+     - ``linearity`` row at every corner, the crossing table, and the rows in ``signoff/pending`` for each crossing left unmet.
+   * - 21
+     - The crossings were run by hand, so no one could repeat their figures.
+     - medium
+     - ``make crossings`` runs the tuning, edges, noise, startup and overrange benches at the six crossings of ``crossings/crossings.toml`` and writes their table, misses included.
+     - ``doc/crossings.md``, generated by that target, with the command and commit in its header.
+   * - 22
+     - The first drawn core ran its rings at 0.674 of the schematic core's frequency at tt (84.2 MHz against 124.8 MHz at vin 1.1 V), because every ring node carried 11 fF to 12 fF of wiring, which moved span, power and the linearity balance.
+     - high
+     - Lighter wiring (Design notes, Core layout), and the V-to-I converter retuned on the extracted core.
+     - Every bench of ``signoff/haviq.toml`` simulates the extracted core.

@@ -9,10 +9,27 @@ Haviq is an open-loop ring-VCO ADC for a SKY130 power-management chip. It digiti
  ibias ----->|          \                 |                 |                 +--> toggle[13:0] --> haviq_dsp --> count[3:0]
  en -------->|           iring_s--> slave ring --x,y[6:0]---+--> 7 samplers --+
                                           ^                            ^
-                          interp (28 res_high_po, 14 paired strings)   clk (400 MHz, clkbuf_16)
+                          interp (28 res_high_po, 14 paired strings)   clk (400 MHz, clkbuf_4)
 ```
 
 The technique follows L. M. Alvero-González, L. Hernández and E. Gutiérrez, "Resolution enhancement of VCO-based ADCs by passive interpolation and phase injection" (DCIS 2019), sections II and III. The two-flip-flop and XOR differentiator follows Madhulika, "Design of multi-bit multi-phase VCO-based ADC", section 2.2.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdda | supply | V-to-I converter and both rings, 1.8 V |
+| vdds | supply | level shifters; joins vdda on the chip |
+| vddd | supply | flip-flops and XOR gates of the samplers, and the logic |
+| vddc | supply | samplers' clock buffer; joins vddd on the chip |
+| vss | ground | common ground |
+| vin | input | current-sense voltage, 0.7 V to 1.1 V, through the sensing network's 1 kohm |
+| ibias | input | bias current into the pin, reference of the ring floor currents and of the over-range clamp |
+| en | input | enable; low holds both rings at stage 0 |
+| clk | input | 400 MHz sample clock |
+| toggle0 to toggle13 | output | one toggle bit per sampled phase and clock, to the logic |
+
+The four supplies are separate pins so that the converter bench can measure the power of each part.
 
 ## Results
 
@@ -43,25 +60,31 @@ The verdict of that run is SIGNOFF OPEN: every row that fails stands in `signoff
 
 | Command | What it does |
 |---|---|
-| `make signoff` | builds the netlists and the co-simulation, then runs `signoff run signoff/haviq.toml` whole |
-| `make test` | builds everything, runs the unit tests (`make unit`), prints `signoff/pending` and runs `signoff run signoff/haviq.toml` whole |
+| `make layout` | draws the core with Magic (`layout/core.tcl`) into `build/layout/core.gds` |
+| `make signoff` | builds the netlists, the layout and the co-simulation, then runs every configuration in `signoff/` whole |
+| `make test` | builds everything, runs the unit tests (`make unit`), prints `signoff/pending` and runs every configuration in `signoff/` whole (`signoff/core.toml`, then `signoff/haviq.toml`) |
+| `make crossings` | runs the tuning, edges, noise, startup and overrange benches at the six crossings of `crossings/crossings.toml` and writes their table into `doc/crossings.md`, misses included; not part of CI |
+| `make core-image` | draws `doc/core_layout.png` from the built GDS |
 
 CI runs `.ci/run`, which installs the Debian packages it uses and calls `make test`.
 
-The project needs the tool `signoff`, the machine's sign-off command, which judges every row of the specification at the corners and with the mismatch samples that `signoff/haviq.limits.toml` sets. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. Other tools used as installed: xschem, ngspice with XSPICE and d_cosim, Icarus Verilog, tclsh with tcllib, and the SKY130 PDK under `PDK_ROOT`.
+The project needs the tool `signoff`, the machine's sign-off command, which judges every row of the specification at the corners and with the mismatch samples that `signoff/haviq.limits.toml` sets. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. Other tools used as installed: xschem, ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, netgen, KLayout, tclsh with tcllib, and the SKY130 PDK under `PDK_ROOT`.
 
 ## Layout of the sources
 
 | Path | Content |
 |---|---|
 | `cells/` | xschem leaf cells: vtoi, ring_stage, interp, lvlshift |
+| `layout/` | Magic script of the drawn core and the script of its picture |
+| `crossings/` | configuration of the six crossings, outside the sign-off configurations |
 | `spice/` | hand-written levels: ring, core, ring_wires, sampler, samplers, haviq |
 | `rtl/haviq_dsp.sv` | summation logic (registered popcount of the toggles) |
 | `benches/` | ngspice decks, their Tcl measurement scripts, bench-only loads and the d_cosim wrapper |
 | `scripts/measure.tcl` | measurement procedures shared by the bench scripts |
+| `scripts/crossings_table.tcl` | writes the crossing table from a crossings run |
 | `tests/` | unit tests of the measurement scripts and the logic, planted faults, test inputs |
-| `signoff/` | sign-off configuration, the copy of the locked limits, the list of open items |
-| `doc/` | design review and design notes |
+| `signoff/` | sign-off configurations (the converter, the drawn core), the copy of the locked limits, the list of open items |
+| `doc/` | design review, design notes, the drawn core's reference page, the crossing table |
 
 ## Bench CPU time
 
