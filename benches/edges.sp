@@ -6,9 +6,9 @@
 .include ring_loads.spice
 
 * input through the sensing network's 1 kohm: the rings start at 0.7 V, then each
-* level settles 25 ns; the windows (160, 66 and 42 ns) hold four periods of a ring
-* 15 % slower than at ss_cold
-vin vin_source 0 pwl(0 0.7 280n 0.7 281n 0.9 372n 0.9 373n 1.1 440n 1.1)
+* level settles 25 ns; the windows (250, 83 and 51 ns) hold four periods of a ring
+* 20 % slower than at tt
+vin vin_source 0 pwl(0 0.7 370n 0.7 371n 0.9 479n 0.9 480n 1.1 556n 1.1)
 rin vin_source vin 1k
 
 * supplies
@@ -54,7 +54,7 @@ save v(vin_source) v(xm0) v(ym0) v(xs0) v(ys0) v(xm1) v(ym1) v(xs1) v(ys1) v(xm2
 * again, and ngspice reads the setting again at the resume.
 set nostepsizelimit
 stop when time = 90n
-tran 10p 440n
+tran 10p 556n
 unset nostepsizelimit
 resume
 

@@ -6,9 +6,9 @@
 .include ring_loads.spice
 
 * input through the sensing network's 1 kohm: the rings start at 0.7 V, then each
-* level settles 35 ns; every window holds three periods of a ring 15 % slower than
-* at ss_cold
-vin vin_source 0 pwl(0 0.7 255n 0.7 256n 0.75 375n 0.75 376n 0.8 478n 0.8 479n 0.85 570n 0.85 571n 0.9 653n 0.9 654n 0.95 730n 0.95 731n 1.0 803n 1.0 804n 1.05 872n 1.05 873n 1.1 938n 1.1)
+* level settles 35 ns; every window holds three periods of a ring 20 % slower than at
+* tt, and the first one three periods at 14 MHz
+vin vin_source 0 pwl(0 0.7 354n 0.7 355n 0.75 509n 0.75 510n 0.8 636n 0.8 637n 0.85 745n 0.85 746n 0.9 843n 0.9 844n 0.95 932n 0.95 933n 1 1015n 1 1016n 1.05 1093n 1.05 1094n 1.1 1167n 1.1)
 rin vin_source vin 1k
 
 * supplies
@@ -54,23 +54,23 @@ save v(vin_source) v(xm0) v(ym0) xvtoi:iring_m#branch
 * again at every resume
 set nostepsizelimit
 stop when time = 135n
-stop when time = 255n
-stop when time = 285n
-stop when time = 375n
-stop when time = 405n
-stop when time = 478n
-stop when time = 508n
-stop when time = 570n
-stop when time = 600n
-stop when time = 653n
-stop when time = 683n
-stop when time = 730n
-stop when time = 760n
-stop when time = 803n
-stop when time = 833n
-stop when time = 872n
-stop when time = 902n
-tran 100p 938n
+stop when time = 354n
+stop when time = 384n
+stop when time = 509n
+stop when time = 539n
+stop when time = 636n
+stop when time = 666n
+stop when time = 745n
+stop when time = 775n
+stop when time = 843n
+stop when time = 873n
+stop when time = 932n
+stop when time = 962n
+stop when time = 1015n
+stop when time = 1045n
+stop when time = 1093n
+stop when time = 1123n
+tran 100p 1167n
 unset nostepsizelimit
 resume
 set nostepsizelimit
