@@ -6,9 +6,9 @@
 .include ring_loads.spice
 
 * input through the sensing network's 1 kohm: the rings start at 0.7 V, then each
-* level settles 35 ns; every window holds three periods of a ring 20 % slower than at
-* tt, and the first one three periods at 14 MHz
-vin vin_source 0 pwl(0 0.7 354n 0.7 355n 0.75 509n 0.75 510n 0.8 636n 0.8 637n 0.85 745n 0.85 746n 0.9 843n 0.9 844n 0.95 932n 0.95 933n 1 1015n 1 1016n 1.05 1093n 1.05 1094n 1.1 1167n 1.1)
+* level settles 35 ns; every window holds three periods of the slowest ring in CI
+* (ss, -40 C, 1.89 V: 13.1 MHz at 0.7 V) with some 15 % to spare
+vin vin_source 0 pwl(0 0.7 400n 0.7 401n 0.75 585n 0.75 586n 0.8 725n 0.8 726n 0.85 845n 0.85 846n 0.9 952n 0.9 953n 0.95 1049n 0.95 1050n 1 1139n 1 1140n 1.05 1224n 1.05 1225n 1.1 1304n 1.1)
 rin vin_source vin 1k
 
 * supplies
@@ -54,23 +54,23 @@ save v(vin_source) v(xm0) v(ym0) xvtoi:iring_m#branch
 * again at every resume
 set nostepsizelimit
 stop when time = 135n
-stop when time = 354n
-stop when time = 384n
-stop when time = 509n
-stop when time = 539n
-stop when time = 636n
-stop when time = 666n
-stop when time = 745n
-stop when time = 775n
-stop when time = 843n
-stop when time = 873n
-stop when time = 932n
-stop when time = 962n
-stop when time = 1015n
-stop when time = 1045n
-stop when time = 1093n
-stop when time = 1123n
-tran 100p 1167n
+stop when time = 400n
+stop when time = 430n
+stop when time = 585n
+stop when time = 615n
+stop when time = 725n
+stop when time = 755n
+stop when time = 845n
+stop when time = 875n
+stop when time = 952n
+stop when time = 982n
+stop when time = 1049n
+stop when time = 1079n
+stop when time = 1139n
+stop when time = 1169n
+stop when time = 1224n
+stop when time = 1254n
+tran 100p 1304n
 unset nostepsizelimit
 resume
 set nostepsizelimit
