@@ -36,6 +36,18 @@ Enable switch at the bottom of Rs
 Tuning curve not straight
    With the first V-to-I converter the rings' compression (the frequency per current falls as the ring supply rises) outweighed the converter's own steepening, and the frequency left its least-squares line by 2.4 % to 2.8 % of span at the three corners. Making the input device smaller with a lower Rs bent the current enough at tt but not at ss_cold, because that bend and the offset follow mobility. A degenerated knee pair now adds current above about 0.9 V. Its reference is a ladder tap at 0.62 vdda, its matched devices cancel the threshold, and its tail copies the replica current, which is small where thresholds are high and so adds less bend at ss_cold, where the rings need less. The knee pair has its own enable switch, since sharing the input device's drain let the tail current flow into Rs while en was low.
 
+Span short on the drawn core
+   On the extracted core the rings with the level shifter loads ran 97.6 MHz at 73 uA (tuning bench, tt), and the span fell to 70.3 MHz at tt and to about 67 MHz at ss_cold and ff_hot (predicted from a DC sweep of the converter mapped through each corner's frequency-against-current table). The hot, fast rings give only about 83 MHz at 70 uA. The mirror outputs were widened to a ratio of 0.59, Rs lengthened to about 2.8 kohm, vref raised to 0.367 vdda and the knee tail halved (commit dee5bda). Span is now 76.6 MHz at tt and 74.7 MHz at ss_cold (tuning bench, commit ea414db), and about 69.9 MHz at ff_hot, on its limit.
+
+Raising vref alone
+   Raising vref by 50 mV took 17 uA more injection current and bent the converter's curve from -3.1 % to -4.5 %, so it is paired with the smaller knee tail.
+
+Low bottom current and noise
+   At ff_hot and vin 0.7 V the input device runs at low current and becomes the largest noise source (20 uV, beside 19.6 uV from the diode and 18.6 uV from Rs). A mirror ratio of 0.64 with a longer Rs gave 40.6 uVrms there, so the ratio stays at 0.59 (38.6 uVrms, noise bench at ff_hot).
+
+Power, third attempt
+   With the converter retuned on the extracted core the converter bench gives 1.844 mW at tt with vin at 1.1 V (V-to-I with rings 0.662 mW, level shifters 0.129 mW, flip-flops with XOR 0.902 mW, clock buffer 0.151 mW, clock latency 291 ps; commit dee5bda), against 1.847 mW before the retune. At 1.1 V the diode and the rings carry 144 uA each and the overhead is about 82 uA (injection 25, knee pair 17, ibias 10, clamp copy 9, replica 6, tail 6, floor 5, divider 3). The span at ff_hot and the noise at 0.7 V together fix the diode current, so f(1.1 V) stays near 98 MHz. The cuts left inside noise and span (a narrower knee pair, a 1/32 clamp copy, an eighth-scale replica, a smaller floor reference) add up to about 38 uW, which would leave about 1.81 mW. The row stays open after three recorded attempts.
+
 Ring core
 ---------
 
@@ -77,6 +89,25 @@ XSPICE time-step tolerance
 
 Mismatch sample time
    Each mismatch sample took about 4.6 minutes of CPU with a 20 ps step cap, so the 30 samples at tt cost 145 CPU-minutes. A 50 ps cap halves a sample and moved sample 1's edge error by 0.007 % of the edge spacing. The edges bench keeps its 10 ps cap, because at 50 ps the sampled edge figure at tt moved from -1.9 % to +2.9 % while the ring figure moved by 0.06 %.
+
+Benches longer than their figures need
+   The benches held levels and ran after enable far longer than their figures needed (the tuning bench held 0.7 V for 420 ns, the startup bench ran 1 us after enable). Each bench now caps the step only inside its measuring windows, settles only as long as measured, and drives its clock with rounded edges, which set no breakpoints. The figures at tt on the schematic core, before (the run of commit f241dbb) and after (``signoff sim ... --corner tt --schematic`` on commit b846c81), moved by far less than a tenth of their limits:
+
+   ==========================  ========  =======
+   Figure at tt                Before    After
+   ==========================  ========  =======
+   tuning.span_mhz             88.7      88.65
+   tuning.fmax_mhz             124.6     124.58
+   tuning.linearity_pct        0.326     0.331
+   tuning.min_pulse_ns         3.96      3.99
+   edges.error_pct             0.42      0.42
+   noise.vin_uvrms             34.4      34.43
+   startup.settle_ns           50.2      50.2
+   overrange.fmax_mhz          153.3     153.37
+   converter.code_error_pct    0.018     0.015
+   ==========================  ========  =======
+
+   The rings of the drawn core run slower, so the tuning and edges windows were lengthened again afterwards (commit 6f3569e): every tuning window holds three periods of the slowest ring in CI (13.1 MHz at 0.7 V at ss, -40 C, 1.89 V), and every edges window four periods of a ring 20 % slower than at tt.
 
 Level shifter and samplers
 --------------------------
