@@ -33,6 +33,26 @@ The four supplies are separate pins so that the converter bench can measure the 
 
 ## Results
 
+The drawn core is now simulated extracted in every bench of both configurations (`signoff/core.toml` holds its DRC, LVS and `core_edge` row, and `signoff/haviq.toml` uses it as a leaf cell), and the V-to-I converter was retuned on it. The figures measured so far on the extracted core, each from the run named beside it:
+
+| Row | Figure | Limit | Value | Corner | Run |
+|---|---|---|---|---|---|
+| span | tuning.span_mhz | at least 70 MHz | 74.7 | ss_cold | `signoff sim signoff/haviq.toml tuning --corner ss_cold`, commit ea414db |
+| span | tuning.span_mhz | at least 70 MHz | 76.6 | tt | tuning bench at tt, commit dee5bda |
+| span | tuning.span_mhz | at least 70 MHz | about 69.9, open | ff_hot | tuning bench at ff_hot, commit dee5bda, periods counted from its data |
+| fmax | tuning.fmax_mhz | at most 195 MHz | 94.5 | ss_cold | as span, commit ea414db |
+| linearity | tuning.linearity_pct | at most 0.5 % | 0.336 | ss_cold | as span, commit ea414db |
+| linearity | tuning.linearity_pct | at most 0.5 % | 0.24 | tt | tuning bench at tt, commit dee5bda |
+| min_pulse (own) | tuning.min_pulse_ns | at least 2.5 ns | 5.21 | ss_cold | as span, commit ea414db |
+| noise | noise.vin_uvrms | at most 40 uV | 34.4, 33.0, 38.6 | tt, ss_cold, ff_hot | noise bench, commit dee5bda |
+| edge | edges.error_pct | at most 5 % | 1.04 | tt | `signoff sim signoff/haviq.toml edges --corner tt`, commit ea414db |
+| core_edge (own) | core_edges.error_pct | at most 5 % | 0.87 to 1.11 | tt, ss_cold, ff_hot | `signoff run signoff/core.toml --only spec`, commit eeeaf7d, V-to-I before its retune |
+| power | converter.power_mw | at most 1.8 mW (tt) | 1.844, open | tt | converter bench at tt, commit dee5bda |
+| function_typical | converter.code_error_pct | at most 2 % | 0.031 | tt | converter bench at tt, commit dee5bda |
+| area | core.area_um2 | | 3273.5 um² | | `signoff run signoff/core.toml`, commit eeeaf7d |
+
+The table below is the last whole sign-off run, on the schematic core before it was drawn.
+
 All figures below come from one `signoff run signoff/haviq.toml`, made by `.ci/run` on a clean clone of commit f241dbb on 2026-12-22. Every block is simulated from its schematic netlist, since nothing is drawn yet. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.71 V, -40 C, res and cap high) and ff_hot (ff, 1.89 V, 125 C, res and cap low).
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Status |
