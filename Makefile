@@ -35,14 +35,16 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 # every configuration runs even when an earlier one fails, and any failure fails the target
+RUN_CONFIGS = status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@$(RUN_CONFIGS)
 
 # the open items come first, so that they are printed whatever the verdict
 test: all unit
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@$(RUN_CONFIGS)
 
 clean:
 	rm -rf build
