@@ -34,8 +34,16 @@ unit: build/tests/dsp_popcount
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-# every configuration runs even when an earlier one fails, and any failure fails the target
-RUN_CONFIGS = status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+# the configurations run side by side, since the smaller one fills the cores that the
+# larger one leaves idle near its end; each log is printed whole, in turn, and any
+# failure fails the target
+RUN_CONFIGS = mkdir -p build; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 signoff: all
 	@$(RUN_CONFIGS)
@@ -79,4 +87,4 @@ crossings: all
 	@mkdir -p build
 	signoff run crossings/crossings.toml --only spec -j $$(nproc) > build/crossings.log 2>&1 || true
 	@tail -n 30 build/crossings.log
-	tclsh scripts/crossings_table.tcl crossings/crossings.toml build/signoff/crossings/spec/values.csv build/crossings.log doc/crossings.md
+	tclsh scripts/crossings_table.tcl crossings/crossings.toml build/signoff/crossings/spec/values.csv build/crossings.log doc/crossings.md build/signoff/crossings/spec

@@ -18,15 +18,15 @@ C {lab_pin.sym} 0 -530 0 1 {name=l1 lab=vdda}
 C {lab_pin.sym} 0 -470 0 1 {name=l2 lab=ref_knee}
 C {lab_pin.sym} -20 -500 0 0 {name=l3 lab=vss}
 T {600 in all, about 3 uA: knee reference at 0.62 vdda} 70 -525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=Rref2 W=0.35 L=152 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=Rref2 W=0.35 L=157 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -430 0 1 {name=l4 lab=ref_knee}
 C {lab_pin.sym} 0 -370 0 1 {name=l5 lab=vref}
 C {lab_pin.sym} -20 -400 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=Rref3 W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=Rref3 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -230 0 1 {name=l7 lab=vref}
 C {lab_pin.sym} 0 -170 0 1 {name=l8 lab=vss}
 C {lab_pin.sym} -20 -200 0 0 {name=l9 lab=vss}
-T {vref = 0.367 vdda: about 20 MHz at 0.7 V on the drawn core} 70 -225 0 0 0.2 0.2 {}
+T {vref = 0.358 vdda: enough current in Min at 0.7 V to keep its 1/gm off the bottom step} 70 -225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cref W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l10 lab=vref}
 C {lab_pin.sym} 0 30 0 1 {name=l11 lab=vss}
@@ -161,7 +161,7 @@ C {lab_pin.sym} 2600 -380 0 1 {name=l78 lab=source_in}
 C {lab_pin.sym} 2600 -320 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 2580 -350 0 0 {name=l80 lab=vss}
 T {2.8k at tt: 75 uA per ring at vin 1.1 V, knee pair included} 2670 -375 0 0 0.2 0.2 {}
-T {mirror, each output 0.59 of the diode} 3400 -900 0 0 0.2 0.2 {}
+T {mirror, each output 0.60 of the diode} 3400 -900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3480 -700 0 0 {name=Md L=3 W=44 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -171,7 +171,7 @@ C {lab_pin.sym} 3500 -670 0 1 {name=l82 lab=mgate}
 C {lab_pin.sym} 3460 -700 0 0 {name=l83 lab=mgate}
 C {lab_pin.sym} 3500 -700 0 1 {name=l84 lab=vdda}
 T {L=3 for flicker, W=44 keeps Min saturated at ss_cold_1v71_reslow} 3550 -725 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3480 -500 0 0 {name=Mom L=3 W=26 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3480 -500 0 0 {name=Mom L=3 W=26.5 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -179,8 +179,8 @@ C {lab_pin.sym} 3500 -530 0 1 {name=l85 lab=vdda}
 C {lab_pin.sym} 3500 -470 0 1 {name=l86 lab=iring_m}
 C {lab_pin.sym} 3460 -500 0 0 {name=l87 lab=mgate}
 C {lab_pin.sym} 3500 -500 0 1 {name=l88 lab=vdda}
-T {ratio 0.59 to the diode: span at ff_hot within the power row} 3550 -525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3480 -300 0 0 {name=Mos L=3 W=26 nf=8 mult=1
+T {ratio 0.60 to the diode: 71 MHz span at ff_hot} 3550 -525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3480 -300 0 0 {name=Mos L=3 W=26.5 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -188,7 +188,7 @@ C {lab_pin.sym} 3500 -330 0 1 {name=l89 lab=vdda}
 C {lab_pin.sym} 3500 -270 0 1 {name=l90 lab=iring_s}
 C {lab_pin.sym} 3460 -300 0 0 {name=l91 lab=mgate}
 C {lab_pin.sym} 3500 -300 0 1 {name=l92 lab=vdda}
-T {ratio 0.59 to the diode: span at ff_hot within the power row} 3550 -325 0 0 0.2 0.2 {}
+T {ratio 0.60 to the diode: 71 MHz span at ff_hot} 3550 -325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3480 -100 0 0 {name=Moff L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -381,7 +381,7 @@ C {sky130_fd_pr/res_high_po.sym} 8120 -200 0 0 {name=Rkb W=1.41 L=4 model=res_hi
 C {lab_pin.sym} 8120 -230 0 1 {name=l178 lab=knee_b}
 C {lab_pin.sym} 8120 -170 0 1 {name=l179 lab=knee_t}
 C {lab_pin.sym} 8100 -200 0 0 {name=l180 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 7080 -200 0 0 {name=Mkt L=4 W=5 nf=10 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 7080 -200 0 0 {name=Mkt L=4 W=5.5 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -389,7 +389,7 @@ C {lab_pin.sym} 7100 -230 0 1 {name=l181 lab=knee_t}
 C {lab_pin.sym} 7060 -200 0 0 {name=l182 lab=tail_f}
 C {lab_pin.sym} 7100 -170 0 1 {name=l183 lab=vss}
 C {lab_pin.sym} 7100 -200 0 1 {name=l184 lab=vss}
-T {2.5x Mtd: tail 15 uA at tt, enough bend for the drawn core} 7150 -225 0 0 0.2 0.2 {}
+T {2.75x Mtd: tail 16 uA at tt, bend for the drawn core} 7150 -225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 9120 -500 0 0 {name=Rtu W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 9120 -530 0 1 {name=l185 lab=vdda}
 C {lab_pin.sym} 9120 -470 0 1 {name=l186 lab=tail_u}
@@ -412,7 +412,7 @@ C {lab_pin.sym} 9120 -230 0 1 {name=l192 lab=tail_g}
 C {lab_pin.sym} 9080 -200 0 0 {name=l193 lab=tail_g}
 C {lab_pin.sym} 9120 -170 0 1 {name=l194 lab=vss}
 C {lab_pin.sym} 9120 -200 0 1 {name=l195 lab=vss}
-T {two Mkt fingers} 9170 -225 0 0 0.2 0.2 {}
+T {reference of Mkt, 1 to 2.75} 9170 -225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 9120 -50 0 0 {name=Rtf W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 9120 -80 0 1 {name=l196 lab=tail_g}
 C {lab_pin.sym} 9120 -20 0 1 {name=l197 lab=tail_f}

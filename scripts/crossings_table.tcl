@@ -1,10 +1,12 @@
-# tclsh scripts/crossings_table.tcl CONFIG VALUES_CSV LOG OUT
-# writes the crossings' table from one run of the crossings' configuration
+# tclsh scripts/crossings_table.tcl CONFIG VALUES_CSV LOG OUT ?RUNS?
+# writes the crossings' table from one run of the crossings' configuration; RUNS is
+# that run's spec folder, whose post-script logs give the figures of a row that
+# values.csv leaves out because the row failed to run at some other crossing
 package require csv
 
-lassign $argv config values_file log_file out_file
-if {[llength $argv] != 4} {
-    puts stderr "usage: crossings_table.tcl CONFIG VALUES_CSV LOG OUT"
+lassign $argv config values_file log_file out_file runs_dir
+if {[llength $argv] ni {4 5}} {
+    puts stderr "usage: crossings_table.tcl CONFIG VALUES_CSV LOG OUT ?RUNS?"
     exit 2
 }
 
@@ -31,6 +33,7 @@ foreach line [split [slurp $config] \n] {
     switch -- $section/$key {
         corner/name { lappend corners $value }
         spec/name { lappend rows $value; set limit($value) {} }
+        spec/figure { set source([lindex $rows end]) $value }
         spec/min - spec/max { lappend limit([lindex $rows end]) $key $value }
         spec/unit { set unit([lindex $rows end]) $value }
     }
@@ -56,6 +59,32 @@ foreach line [lrange $lines 1 end] {
         error "crossings: value '$value' of $row at $where is not a number"
     }
     set figure($row,$where) $value
+}
+
+# figures printed by a post script in one crossing's run folder
+if {$runs_dir ne {}} {
+    if {![file isdirectory $runs_dir]} {
+        error "crossings: no run folder $runs_dir"
+    }
+    foreach row $rows {
+        if {![info exists source($row)] || ![regexp {^(\w+)\.(\w+)$} $source($row) -> bench name]} {
+            error "crossings: row $row has no BENCH.NAME figure in $config"
+        }
+        foreach corner $corners {
+            set post [file join $runs_dir $bench $corner post.log]
+            if {[info exists figure($row,$corner)] || ![file exists $post]} {
+                continue
+            }
+            foreach line [split [slurp $post] \n] {
+                if {[regexp "^$name = (\\S+)\$" $line -> value]} {
+                    if {![string is double -strict $value]} {
+                        error "crossings: value '$value' of $row in $post is not a number"
+                    }
+                    set figure($row,$corner) $value
+                }
+            }
+        }
+    }
 }
 
 set verdict {}

@@ -79,4 +79,40 @@ test crossings-no-verdict {a log without the verdict fails} -body {
     exec tclsh $script $config [write values.csv "row,where,value,unit,netlist\n"] [write empty.log "crash\n"] [file join $scratch out.md]
 } -returnCodes error -match glob -result {*no verdict*}
 
+# a row that values.csv leaves out is read from the post-script log of each crossing
+proc table_with_runs {values logs} {
+    global script config log scratch
+    set runs [file join $scratch runs]
+    file delete -force $runs
+    foreach {corner text} $logs {
+        file mkdir [file join $runs tuning $corner]
+        set channel [open [file join $runs tuning $corner post.log] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    set out [file join $scratch crossings.md]
+    file delete $out
+    exec tclsh $script $config [write values.csv $values] $log $out $runs
+    return [read_back $out]
+}
+
+test crossings-post-logs {figures of a row missing from values.csv come from each crossing's post log} -body {
+    set text [table_with_runs "row,where,value,unit,netlist\nnoise,slow_hot,30,uV,extracted\nnoise,fast_cold,41,uV,extracted\n" \
+        {slow_hot "f_0v70_mhz = 20\nspan_mhz = 74.5\n" fast_cold "span_mhz = 66.2\nlinearity_pct = 0.3\n"}]
+    list [regexp {\| span \| at least 70 MHz \| 74.5 \| \*\*66.2\*\* missed \|} $text] [regexp {2 of 4 figures} $text]
+} -result {1 1}
+
+test crossings-post-log-one-missing {a crossing without a post log stays not measured} -body {
+    set text [table_with_runs "row,where,value,unit,netlist\n" {fast_cold "span_mhz = 71\n"}]
+    regexp {\| span \| at least 70 MHz \| not measured \| 71 \|} $text
+} -result 1
+
+test crossings-post-log-garbled {a garbled figure in a post log fails} -body {
+    table_with_runs "row,where,value,unit,netlist\n" {slow_hot "span_mhz = fast\n"}
+} -returnCodes error -match glob -result {*is not a number*}
+
+test crossings-no-run-folder {a run folder that is missing fails} -body {
+    exec tclsh $script $config [write values.csv "row,where,value,unit,netlist\n"] $log [file join $scratch out.md] [file join $scratch nowhere]
+} -returnCodes error -match glob -result {*no run folder*}
+
 cleanupTests
