@@ -46,7 +46,7 @@ Low bottom current and noise
    At ff_hot and vin 0.7 V the input device runs at low current and becomes the largest noise source (20 uV, beside 19.6 uV from the diode and 18.6 uV from Rs). A mirror ratio of 0.64 with a longer Rs gave 40.6 uVrms there, so the ratio stays at 0.59 (38.6 uVrms, noise bench at ff_hot).
 
 Bottom step short at ff_hot
-   On the retuned converter the linearity row failed at ff_hot in CI (0.535 %, tuning bench, commit b2d7d7e), while tt gave 0.246 % and ss_cold 0.337 %. The error sat in one place, the step from 0.70 V to 0.75 V, which was 8.2 MHz against about 8.8 MHz for every other step. At 0.7 V the input device carries only about 28 uA and sits in weak to moderate inversion, so its 1/gm (about nVt/I, and nVt is 30 % larger at 125 C than at 25 C) is a large part of Rs there and the converter's slope sags at the bottom, where no ring curvature is left to cancel it. Moving the injection pfet to the input device's drain, which would keep the device's current up while the mirror current stays low, bent the curve the wrong way at tt in a DC sweep of the converter mapped through each corner's frequency-against-current table. Lowering vref from 0.367 to 0.358 vdda puts about 1.5 uA more into each ring at 0.7 V and raises the device's gm at the bottom, and the knee tail, 1.1 times wider, and the mirror ratio of 0.60 restore the top bend and the span at ff_hot. Tuning bench, run directly in ngspice on the signoff decks with the change: linearity 0.317 % at tt, 0.161 % at ss_cold and 0.238 % at ff_hot, span 77.2, 75.3 and 71.0 MHz, noise at ff_hot 38.1 uV (noise bench, signoff sim).
+   On the retuned converter the linearity row failed at ff_hot in CI (0.535 %, tuning bench, commit b2d7d7e), while tt gave 0.246 % and ss_cold 0.337 %. The error sat in one place, the step from 0.70 V to 0.75 V, which was 8.2 MHz against about 8.8 MHz for every other step. At 0.7 V the input device carries only about 28 uA and sits in weak to moderate inversion, so its 1/gm (about nVt/I, and nVt is 30 % larger at 125 C than at 25 C) is a large part of Rs there and the converter's slope sags at the bottom, where no ring curvature is left to cancel it. Moving the injection pfet to the input device's drain, which would keep the device's current up while the mirror current stays low, bent the curve the wrong way at tt in a DC sweep of the converter mapped through each corner's frequency-against-current table. Lowering vref from 0.367 to 0.358 vdda puts about 1.5 uA more into each ring at 0.7 V and raises the device's gm at the bottom, and the knee tail, 1.1 times wider, and the mirror ratio of 0.60 restore the top bend and the span at ff_hot. Tuning bench, run directly in ngspice on the signoff decks with the change: linearity 0.317 % at tt, 0.161 % at ss_cold and 0.238 % at ff_hot, span 77.2, 75.3 and 71.0 MHz, noise at ff_hot 38.1 uV (noise bench, signoff sim). The mend costs 20 uW at tt, where the converter bench now gives 1.864 mW with vin at 1.1 V (V-to-I with rings 0.670 mW, level shifters 0.133 mW, flip-flops with XOR 0.910 mW, clock buffer 0.151 mW; commit 52cda38) and a code error of 0.034 %.
 
 Power, third attempt
    With the converter retuned on the extracted core the converter bench gives 1.844 mW at tt with vin at 1.1 V (V-to-I with rings 0.662 mW, level shifters 0.129 mW, flip-flops with XOR 0.902 mW, clock buffer 0.151 mW, clock latency 291 ps; commit dee5bda), against 1.847 mW before the retune. At 1.1 V the diode and the rings carry 144 uA each and the overhead is about 82 uA (injection 25, knee pair 17, ibias 10, clamp copy 9, replica 6, tail 6, floor 5, divider 3). The span at ff_hot and the noise at 0.7 V together fix the diode current, so f(1.1 V) stays near 98 MHz. The cuts left inside noise and span (a narrower knee pair, a 1/32 clamp copy, an eighth-scale replica, a smaller floor reference) add up to about 38 uW, which would leave about 1.81 mW. The row stays open after three recorded attempts.
