@@ -399,3 +399,31 @@ proc measure::arguments {usage count} {
     }
     return $::argv
 }
+
+# time after which values stay within share of their last value, for good; the
+# record must end with at least a tenth of its length inside the band
+proc measure::settled {times values share} {
+    if {[llength $times] < 3 || [llength $times] != [llength $values]} {
+        error "measure: settling needs matching times and values"
+    }
+    set final [lindex $values end]
+    set band [expr {abs($final) * $share}]
+    if {$band <= 0} {
+        error "measure: settling band is zero"
+    }
+    set last_out {}
+    foreach time $times value $values {
+        if {abs($value - $final) > $band} {
+            set last_out $time
+        }
+    }
+    set start [lindex $times 0]
+    set stop [lindex $times end]
+    if {$last_out eq {}} {
+        return $start
+    }
+    if {$stop - $last_out <= 0.1 * ($stop - $start)} {
+        error "measure: the record ends before the values settle"
+    }
+    return $last_out
+}

@@ -274,4 +274,35 @@ test report-nan {a bad figure prints nothing at all} -body {
     measure::report {span_mhz 81.25 fmax_mhz nan}
 } -returnCodes error -output {} -result {measure: fmax_mhz came out as 'nan'}
 
+# settling
+test settled-exponential {an exponential settles at tau ln(1/share)} -body {
+    set times {}; set values {}
+    for {set i 0} {$i <= 2000} {incr i} {
+        lappend times [expr {$i * 0.01}]
+        lappend values [expr {2.0 - exp(-$i * 0.01)}]
+    }
+    format %.2f [measure::settled $times $values 1e-3]
+} -result 6.21
+
+test settled-falling {a falling approach settles the same way} -body {
+    set times {}; set values {}
+    for {set i 0} {$i <= 2000} {incr i} {
+        lappend times [expr {$i * 0.01}]
+        lappend values [expr {1.0 + exp(-$i * 0.01)}]
+    }
+    format %.2f [measure::settled $times $values 1e-3]
+} -result 6.90
+
+test settled-late-glitch {a late excursion counts} -body {
+    measure::settled {0 1 2 3 4 5 6 7 8 9 10} {1 1 1 1 5 1 1 1 1 1 1} 0.01
+} -result 4
+
+test settled-too-short {a record still moving at its end fails} -body {
+    measure::settled {0 1 2 3 4 5 6 7 8 9 10} {0 1 2 3 4 5 6 7 8 9 10} 0.01
+} -returnCodes error -match glob -result {*ends before*}
+
+test settled-mismatched {mismatched lists fail} -body {
+    measure::settled {0 1 2} {1 1} 0.01
+} -returnCodes error -match glob -result {*matching*}
+
 cleanupTests
