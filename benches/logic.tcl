@@ -24,11 +24,11 @@ proc logic::run {log command} {
 
 # the summary line of a testbench, as a dict of its named counts
 proc logic::summary {output bench names} {
-    set lines [regexp -all -inline -line "^$bench\\y.*:(.*)\$" $output]
-    if {[llength $lines] != 2} {
-        error "$bench: [expr {[llength $lines] / 2}] summary lines, expected one"
+    set lines [regexp -all -inline -line "^${bench}( \\S+)?: (.*)\$" $output]
+    if {[llength $lines] != 3} {
+        error "$bench: [expr {[llength $lines] / 3}] summary lines, expected one"
     }
-    set words [string trim [lindex $lines 1]]
+    set words [string trim [lindex $lines 2]]
     if {[llength $words] % 2 != 0} {
         error "$bench: garbled summary '$words'"
     }
