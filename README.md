@@ -98,7 +98,8 @@ The project needs the tool `signoff`, the machine's sign-off command, which judg
 | `layout/` | Magic script of the drawn core and the script of its picture |
 | `crossings/` | configuration of the six crossings, outside the sign-off configurations |
 | `spice/` | hand-written levels: ring, core, ring_wires, sampler, samplers, haviq |
-| `rtl/haviq_dsp.sv` | summation logic (registered popcount of the toggles) |
+| `rtl/haviq_dsp.sv` | logic: registered popcount of the toggles and sinc-squared decimation by 8 (dout, dvalid) |
+| `model/haviq_model.sv` | real-number model of the converter, read from a parameter file (examples in `tests/cases/`) |
 | `benches/` | ngspice decks, their Tcl measurement scripts, bench-only loads and the d_cosim wrapper |
 | `scripts/measure.tcl` | measurement procedures shared by the bench scripts |
 | `scripts/crossings_table.tcl` | writes the crossing table from a crossings run |
