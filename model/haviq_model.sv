@@ -75,7 +75,6 @@ module haviq_model (
 
     task automatic read_params(input string path);
         int    fd;
-        int    n;
         int    line_number;
         int    pending_points;
         int    pending_edges;
@@ -203,7 +202,7 @@ module haviq_model (
     initial begin
         string path;
         real   corner;
-        real   edge_vin;
+        real   end_vin;
 
         if (!$value$plusargs("params=%s", path))
             $fatal(1, "haviq_model: +params=FILE is required");
@@ -221,9 +220,9 @@ module haviq_model (
         // curve as segments 0..points, flat below the first point and above the last
         for (int k = 0; k <= points; k++) begin
             if (k == 0 || k == points) begin
-                edge_vin = curve_vin[k == 0 ? 0 : points - 1];
+                end_vin = curve_vin[k == 0 ? 0 : points - 1];
                 segment_slope[k] = 0.0;
-                segment_base[k] = nonlinear_on ? curve_freq[k == 0 ? 0 : points - 1] : line_offset + line_slope * edge_vin;
+                segment_base[k] = nonlinear_on ? curve_freq[k == 0 ? 0 : points - 1] : line_offset + line_slope * end_vin;
             end else if (nonlinear_on) begin
                 segment_slope[k] = (curve_freq[k] - curve_freq[k - 1]) / (curve_vin[k] - curve_vin[k - 1]);
                 segment_base[k] = curve_freq[k - 1] - segment_slope[k] * curve_vin[k - 1];
