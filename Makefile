@@ -88,3 +88,12 @@ crossings: all
 	signoff run crossings/crossings.toml --only spec -j $$(nproc) > build/crossings.log 2>&1 || true
 	@tail -n 30 build/crossings.log
 	tclsh scripts/crossings_table.tcl crossings/crossings.toml build/signoff/crossings/spec/values.csv build/crossings.log doc/crossings.md build/signoff/crossings/spec
+
+# datasheet figures outside CI: power-up settling at the three corners and the tuning
+# curve at both ends of the supply range at tt; the printed lines go to build/datasheet.log
+.PHONY: datasheet-runs
+datasheet-runs: all
+	@mkdir -p build
+	{ for corner in tt ss_cold ff_hot; do signoff sim datasheet/datasheet.toml powerup --corner $$corner || exit 1; done; \
+	  signoff sim datasheet/datasheet.toml tuning --corner tt --at vdd=1.71,1.89 || exit 1; } > build/datasheet.log 2>&1
+	@grep -E '^(powerup|tuning) ' build/datasheet.log
