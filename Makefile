@@ -88,3 +88,23 @@ crossings: all
 	signoff run crossings/crossings.toml --only spec -j $$(nproc) > build/crossings.log 2>&1 || true
 	@tail -n 30 build/crossings.log
 	tclsh scripts/crossings_table.tcl crossings/crossings.toml build/signoff/crossings/spec/values.csv build/crossings.log doc/crossings.md build/signoff/crossings/spec
+
+# sampler timing for the logic's toggle input delay, outside CI: both corners run side by
+# side, then flow/sampler_timing.tcl is written from their figures and committed
+.PHONY: sampler-timing flow
+sampler-timing: netlist
+	@mkdir -p build/sampler_timing
+	@status=0; pids=""; \
+	for corner in ss_cold ff_hot; do \
+		signoff sim flow/sampler_timing.toml sampler_timing --corner $$corner \
+			--out build/sampler_timing/$$corner > build/sampler_timing/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	cat build/sampler_timing/ss_cold.log build/sampler_timing/ff_hot.log; \
+	exit $$status
+	tclsh flow/write_sampler_timing.tcl build/sampler_timing/ss_cold.log build/sampler_timing/ff_hot.log \
+		flow/sampler_timing.tcl "make sampler-timing"
+
+# the logic through the OpenROAD flow by hand, into build/flow
+flow:
+	tclsh flow/flow.tcl
