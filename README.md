@@ -85,10 +85,12 @@ The verdict of that run is SIGNOFF OPEN: every row that fails stands in `signoff
 | `make test` | builds everything, runs the unit tests (`make unit`), prints `signoff/pending` and runs every configuration in `signoff/` whole (`signoff/core.toml`, then `signoff/haviq.toml`) |
 | `make crossings` | runs the tuning, edges, noise, startup and overrange benches at the six crossings of `crossings/crossings.toml` and writes their table into `doc/crossings.md`, misses included; not part of CI |
 | `make core-image` | draws `doc/core_layout.png` from the built GDS |
+| `make flow` | takes `haviq_dsp` through OpenROAD-flow-scripts on sky130hd into `build/flow` and prints its slacks, violations and area, as the sign-off bench `flow` does |
+| `make sampler-timing` | times the samplers on transistors at ss_cold and ff_hot (`flow/sampler_timing.toml`) and writes `flow/sampler_timing.tcl`, the toggle input delay of the logic's SDC; not part of CI, and the generated file is committed |
 
 CI runs `.ci/run`, which installs the Debian packages it uses and calls `make test`.
 
-The project needs the tool `signoff`, the machine's sign-off command, which judges every row of the specification at the corners and with the mismatch samples that `signoff/haviq.limits.toml` sets. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. Other tools used as installed: xschem, ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, netgen, KLayout, tclsh with tcllib, and the SKY130 PDK under `PDK_ROOT`.
+The project needs the tool `signoff`, the machine's sign-off command, which judges every row of the specification at the corners and with the mismatch samples that `signoff/haviq.limits.toml` sets. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. Other tools used as installed: xschem, ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, netgen, KLayout, tclsh with tcllib, OpenROAD and Yosys, OpenROAD-flow-scripts under `FLOW_HOME`, and the SKY130 PDK under `PDK_ROOT`.
 
 ## Layout of the sources
 
@@ -97,6 +99,7 @@ The project needs the tool `signoff`, the machine's sign-off command, which judg
 | `cells/` | xschem leaf cells: vtoi, ring_stage, interp, lvlshift |
 | `layout/` | Magic script of the drawn core and the script of its picture |
 | `crossings/` | configuration of the six crossings, outside the sign-off configurations |
+| `flow/` | the logic's flow script, its SDC, the sampler timing configuration with its generated results, and the readers of the flow's reports |
 | `spice/` | hand-written levels: ring, core, ring_wires, sampler, samplers, haviq |
 | `rtl/haviq_dsp.sv` | summation logic (registered popcount of the toggles) |
 | `benches/` | ngspice decks, their Tcl measurement scripts, bench-only loads and the d_cosim wrapper |
