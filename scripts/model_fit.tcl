@@ -1,0 +1,397 @@
+package require Tcl 8.6
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval fit {}
+
+# Copy of a project deck for a run folder. Includes of build/ are the cells that
+# sign-off supplies, so they give way to its header and netlist; other includes
+# are the project's own and get absolute paths.
+proc fit::deck {text folder header netlist root} {
+    set result {}
+    set placed 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> path]} {
+            if {[regexp {(^|/)build/} $path]} {
+                if {!$placed} {
+                    lappend result ".include $header" ".include $netlist"
+                    set placed 1
+                }
+                continue
+            }
+            if {[file pathtype $path] ne "absolute"} {
+                set path [file normalize [file join $folder $path]]
+            }
+            lappend result ".include $path"
+            continue
+        }
+        lappend result [string map [list {$ROOT} $root] $line]
+    }
+    if {!$placed} {
+        error "fit: the deck includes no cell from build/, so it would not simulate the sign-off netlist"
+    }
+    return [join $result \n]
+}
+
+# After each noise analysis, the density of that analysis is written to
+# noise_LEVEL.dat; the level is the last vin set by alter.
+proc fit::noise_deck {text} {
+    set result {}
+    set level {}
+    set analyses 0
+    foreach line [split $text \n] {
+        lappend result $line
+        if {[regexp -nocase {^\s*alter\s+vin\s+dc\s*=\s*(\S+)} $line -> value]} {
+            set level $value
+        }
+        if {[regexp -nocase {^\s*noise\s} $line]} {
+            if {$level eq {}} {
+                error "fit: a noise analysis runs before vin is set"
+            }
+            incr analyses
+            set name [string map {. v} [format %.2f $level]]
+            lappend result \
+                "set wr_singlescale" "set wr_vecnames" \
+                "setplot noise[expr {2 * $analyses - 1}]" \
+                "wrdata noise_$name.dat inoise_spectrum" \
+                "setplot noise[expr {2 * $analyses}]"
+        }
+    }
+    if {$analyses == 0} {
+        error "fit: the noise deck holds no noise analysis"
+    }
+    return [join $result \n]
+}
+
+# "name = value" lines of a run's output, as a dict; a measure's trailing
+# from= and to= are ignored
+proc fit::figures {text} {
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]
+                && [string is double -strict $value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+proc fit::figure {figures name} {
+    if {![dict exists $figures $name]} {
+        error "fit: the run printed no $name"
+    }
+    return [dict get $figures $name]
+}
+
+# linear interpolation of a waveform at one time
+proc fit::value_at {times values time} {
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "fit: $time s lies outside the run"
+    }
+    set previous_time {}
+    foreach t $times value $values {
+        if {$t >= $time} {
+            if {$previous_time eq {} || $t == $previous_time} {
+                return $value
+            }
+            return [expr {$previous_value + ($value - $previous_value) * ($time - $previous_time) / ($t - $previous_time)}]
+        }
+        set previous_time $t
+        set previous_value $value
+    }
+    return $previous_value
+}
+
+# tuning curve
+
+proc fit::curve {table start settle levels} {
+    set times [measure::column $table time]
+    set windows [measure::plateaus $times [measure::column $table level] $settle $start]
+    if {[llength $windows] != $levels} {
+        error "fit: $levels input levels expected, [llength $windows] found"
+    }
+    set master [measure::crossings $times [measure::column $table dm0] 0.0 0.05]
+    set curve {}
+    foreach window $windows {
+        lassign $window from to vin
+        lappend curve [list $vin [measure::frequency $master $from $to]]
+    }
+    return $curve
+}
+
+proc fit::window {table start settle vin} {
+    set times [measure::column $table time]
+    foreach window [measure::plateaus $times [measure::column $table level] $settle $start] {
+        if {abs([lindex $window 2] - $vin) < 1e-6} {
+            return $window
+        }
+    }
+    error "fit: no settled level at vin $vin V"
+}
+
+# edge delays
+
+proc fit::wrap {value period} {
+    expr {$value - $period * floor($value / $period)}
+}
+
+# Mean delay of the crossings of one direction after their preceding master
+# rising crossing, unwrapped about the first one.
+proc fit::mean_phase {crossings direction edges period} {
+    set deltas {}
+    foreach crossing $crossings {
+        lassign $crossing time sense
+        if {$sense != $direction || $time < [lindex $edges 0] || $time >= [lindex $edges end]} {
+            continue
+        }
+        set before [lindex $edges 0]
+        foreach edge $edges {
+            if {$edge > $time} {
+                break
+            }
+            set before $edge
+        }
+        set delta [expr {$time - $before}]
+        if {[llength $deltas] > 0} {
+            set first [lindex $deltas 0]
+            set delta [expr {$first + [fit::wrap [expr {$delta - $first + 0.5 * $period}] $period] - 0.5 * $period}]
+        }
+        lappend deltas $delta
+    }
+    if {[llength $deltas] == 0} {
+        error "fit: no [expr {$direction > 0 ? {rising} : {falling}}] crossing inside the window"
+    }
+    expr {[tcl::mathop::+ {*}$deltas] / [llength $deltas]}
+}
+
+# The 28 sampled edges as {m delay dir}: delay is the lateness against m T / 28
+# after master edge 0, with the mean over the 28 removed, and dir the direction
+# at the flip-flop's data pin. Bit 0's edge nearest after master edge 0 is edge 0.
+proc fit::edges {master phases from to} {
+    if {[llength $phases] != 14} {
+        error "fit: 14 level shifter outputs expected, [llength $phases] given"
+    }
+    set rising {}
+    foreach crossing [measure::within $master $from $to] {
+        if {[lindex $crossing 1] == 1} {
+            lappend rising [lindex $crossing 0]
+        }
+    }
+    if {[llength $rising] < 3} {
+        error "fit: only [llength $rising] master rising crossings inside the window"
+    }
+    set period [expr {([lindex $rising end] - [lindex $rising 0]) / ([llength $rising] - 1)}]
+    set spacing [expr {$period / 28.0}]
+
+    set means {}
+    foreach crossings $phases {
+        set crossings [measure::within $crossings $from $to]
+        lappend means [list [fit::mean_phase $crossings 1 $rising $period] [fit::mean_phase $crossings -1 $rising $period]]
+    }
+
+    lassign [lindex $means 0] rise fall
+    set reference [expr {[fit::wrap $rise $period] <= [fit::wrap $fall $period] ? $rise : $fall}]
+
+    set table [dict create]
+    for {set bit 0} {$bit < 14} {incr bit} {
+        set edges {}
+        foreach mean [lindex $means $bit] direction {r f} {
+            set phase [fit::wrap [expr {$mean - $reference}] $period]
+            set m [expr {int(round($phase / $spacing)) % 28}]
+            if {$m % 14 != $bit} {
+                error "fit: output $bit ($direction) lies at edge position $m, out of the toggle order"
+            }
+            set delay [expr {$phase - $m * $spacing}]
+            if {$delay > 0.5 * $period} {
+                set delay [expr {$delay - $period}]
+            }
+            if {[dict exists $table $m]} {
+                error "fit: output $bit has both edges at position $m"
+            }
+            dict set table $m [list $delay $direction]
+        }
+    }
+
+    set total 0.0
+    dict for {m entry} $table {
+        set total [expr {$total + [lindex $entry 0]}]
+    }
+    set mean [expr {$total / 28.0}]
+    set result {}
+    for {set m 0} {$m < 28} {incr m} {
+        lassign [dict get $table $m] delay direction
+        lappend result [list $m [expr {$delay - $mean}] $direction]
+    }
+    return $result
+}
+
+# capture offsets
+
+# Flip-flop runs as {offset captured} with offset the data edge minus the clock
+# edge: the boundary between the last captured and the first missed offset.
+proc fit::capture_time {runs} {
+    if {[llength $runs] < 2} {
+        error "fit: fewer than two flip-flop runs"
+    }
+    set captured {}
+    set missed {}
+    foreach run $runs {
+        lassign $run offset state
+        if {![string is double -strict $offset] || $state ni {0 1}} {
+            error "fit: flip-flop run '$run' is not {offset 0|1}"
+        }
+        if {$state} {
+            lappend captured $offset
+        } else {
+            lappend missed $offset
+        }
+    }
+    if {[llength $captured] == 0 || [llength $missed] == 0} {
+        error "fit: the data edges never cross the capture time"
+    }
+    set latest [tcl::mathfunc::max {*}$captured]
+    set earliest [tcl::mathfunc::min {*}$missed]
+    if {$latest >= $earliest} {
+        error "fit: a flip-flop captured a data edge later than one that it missed"
+    }
+    expr {0.5 * ($latest + $earliest)}
+}
+
+# Capture offsets of rising and falling data edges, as {rise fall}: an edge that
+# must come earlier to be captured acts as a later edge, so the offset is the
+# negative capture time about the mean of the two.
+proc fit::capture {rising falling} {
+    set rise [fit::capture_time $rising]
+    set fall [fit::capture_time $falling]
+    set mean [expr {0.5 * ($rise + $fall)}]
+    list [expr {$mean - $rise}] [expr {$mean - $fall}]
+}
+
+# {offset captured} of every flip-flop of a capture run, for its data edge of one
+# direction near nominal: the offset is the data edge less the clock edge at half
+# the supply, and Q is read 1.2 ns after the clock edge
+proc fit::capture_runs {table flops direction nominal vdd} {
+    set times [measure::column $table time]
+    set half [expr {$vdd / 2.0}]
+    set clock {}
+    foreach crossing [measure::crossings $times [measure::column $table clock] $half 0.1] {
+        lassign $crossing time sense
+        if {$sense == 1 && abs($time - $nominal) < 0.5e-9} {
+            set clock $time
+        }
+    }
+    if {$clock eq {}} {
+        error "fit: no clock edge near $nominal s in the capture run"
+    }
+    set runs {}
+    for {set k 0} {$k < $flops} {incr k} {
+        set edge {}
+        foreach crossing [measure::crossings $times [measure::column $table d$k] $half 0.1] {
+            lassign $crossing time sense
+            if {$sense == $direction && abs($time - $nominal) < 1e-9} {
+                set edge $time
+            }
+        }
+        if {$edge eq {}} {
+            error "fit: flip-flop $k has no data edge near $nominal s"
+        }
+        set q [fit::value_at $times [measure::column $table q$k] [expr {$clock + 1.2e-9}]]
+        set captured [expr {$direction > 0 ? $q > $half : $q < $half}]
+        lappend runs [list [expr {$edge - $clock}] $captured]
+    }
+    return $runs
+}
+
+# noise
+
+# S(f) = white + flicker / f through the density points, V^2/Hz from V/sqrt(Hz),
+# least squares in relative error; a negative flicker term leaves white alone
+proc fit::noise {frequencies densities} {
+    if {[llength $frequencies] < 3 || [llength $frequencies] != [llength $densities]} {
+        error "fit: a noise fit needs three or more points with one density each"
+    }
+    set a11 0.0; set a12 0.0; set a22 0.0; set b1 0.0; set b2 0.0
+    foreach frequency $frequencies density $densities {
+        if {![string is double -strict $frequency] || ![string is double -strict $density]
+                || $frequency <= 0 || $density <= 0} {
+            error "fit: noise point '$frequency $density' is not a positive frequency and density"
+        }
+        set u [expr {1.0 / ($density * $density)}]
+        set x1 $u
+        set x2 [expr {$u / $frequency}]
+        set a11 [expr {$a11 + $x1 * $x1}]
+        set a12 [expr {$a12 + $x1 * $x2}]
+        set a22 [expr {$a22 + $x2 * $x2}]
+        set b1 [expr {$b1 + $x1}]
+        set b2 [expr {$b2 + $x2}]
+    }
+    set determinant [expr {$a11 * $a22 - $a12 * $a12}]
+    if {$determinant <= 0} {
+        error "fit: the noise points span one frequency"
+    }
+    set white [expr {($b1 * $a22 - $b2 * $a12) / $determinant}]
+    set flicker [expr {($a11 * $b2 - $a12 * $b1) / $determinant}]
+    if {$flicker < 0 || $white < 0} {
+        set white [expr {$b1 / $a11}]
+        set flicker 0.0
+    }
+    list $white $flicker
+}
+
+proc fit::noise_table {path} {
+    set table [measure::read_table $path]
+    set names [dict keys $table]
+    list [dict get $table [lindex $names 0]] [dict get $table [lindex $names 1]]
+}
+
+# ring jitter
+
+# One-sided PSD of the ring frequency in Hz^2/Hz, from the phase noise of a ring
+# of CMOS inverters, L(df) = (8 / (3 eta)) (kT / P) (Vdd / Vchar) (f0 / df)^2
+# (A. A. Abidi, "Phase Noise and Jitter in CMOS Ring Oscillators", IEEE Journal
+# of Solid-State Circuits, 2006, section on the ring of CMOS inverters). The
+# phase PSD is 2 L, and S_f = df^2 S_phi.
+proc fit::jitter {power frequency supply characteristic temperature {eta 1.0}} {
+    foreach {name value} [list power $power frequency $frequency supply $supply characteristic $characteristic eta $eta] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "fit: ring $name '$value' must be a positive number"
+        }
+    }
+    set boltzmann 1.380649e-23
+    set kelvin [expr {$temperature + 273.15}]
+    if {$kelvin <= 0} {
+        error "fit: temperature $temperature C lies below absolute zero"
+    }
+    expr {2.0 * 8.0 / (3.0 * $eta) * $boltzmann * $kelvin / $power * $supply / $characteristic * $frequency * $frequency}
+}
+
+# parameter file
+
+proc fit::parameters {fs curve edges capture noise jitter} {
+    if {[llength $edges] != 28} {
+        error "fit: 28 edges expected, [llength $edges] given"
+    }
+    if {[llength $capture] != 2 || [llength $noise] != 2} {
+        error "fit: capture and noise take two values each"
+    }
+    set lines [list "fs [format %.6g $fs]" "curve [llength $curve]"]
+    foreach point [lsort -real -index 0 $curve] {
+        lassign $point vin frequency
+        lappend lines [format "%.4f %.6e" $vin $frequency]
+    }
+    lappend lines "edges 28"
+    foreach edge $edges {
+        lassign $edge m delay direction
+        lappend lines [format "%d %.4e %s" $m $delay $direction]
+    }
+    lappend lines [format "capture %.4e %.4e" {*}$capture]
+    lappend lines [format "noise %.4e %.4e" {*}$noise]
+    lappend lines "# white frequency noise from the ring phase-noise formula, an estimate"
+    lappend lines [format "jitter %.4e" $jitter]
+    foreach line $lines {
+        if {[regexp -nocase {nan|inf} $line]} {
+            error "fit: parameter line '$line' holds no number"
+        }
+    }
+    return [join $lines \n]\n
+}

@@ -50,6 +50,9 @@ The drawn core is now simulated extracted in every bench of both configurations 
 | power | converter.power_mw | at most 1.8 mW (tt) | 1.844, open | tt | converter bench at tt, commit dee5bda |
 | function_typical | converter.code_error_pct | at most 2 % | 0.031 | tt | converter bench at tt, commit dee5bda |
 | area | core.area_um2 | | 3273.5 um² | | `signoff run signoff/core.toml`, commit eeeaf7d |
+| sndr | model.sndr_db | at least 44 dB | 46.4 | tt | model bench at tt, see below |
+| sqnr_gain | model.sqnr_gain_db | at least 4.5 dB | 6.61 | tt | model bench at tt |
+| model_agreement | model.agreement_pct | at most 2 % | 0.048 | tt | model bench at tt |
 
 The table below is the last whole sign-off run, on the schematic core before it was drawn.
 
@@ -99,9 +102,12 @@ The project needs the tool `signoff`, the machine's sign-off command, which judg
 | `crossings/` | configuration of the six crossings, outside the sign-off configurations |
 | `spice/` | hand-written levels: ring, core, ring_wires, sampler, samplers, haviq |
 | `rtl/haviq_dsp.sv` | summation logic (registered popcount of the toggles) |
+| `model/haviq_model.sv` | real-number model of the converter, read by the model bench |
 | `benches/` | ngspice decks, their Tcl measurement scripts, bench-only loads and the d_cosim wrapper |
 | `scripts/measure.tcl` | measurement procedures shared by the bench scripts |
 | `scripts/crossings_table.tcl` | writes the crossing table from a crossings run |
+| `scripts/model_fit.tcl` | fits of the model's parameters (curve, edge delays, capture offsets, noise density, jitter estimate) and the parameter file |
+| `scripts/sndr.tcl` | SNDR of a coherent tone record |
 | `tests/` | unit tests of the measurement scripts and the logic, planted faults, test inputs |
 | `signoff/` | sign-off configurations (the converter, the drawn core), the copy of the locked limits, the list of open items |
 | `doc/` | design review, design notes, the drawn core's reference page, the crossing table |
@@ -121,3 +127,27 @@ Each figure is the wall time of one single-threaded ngspice run at tt in the sig
 | overrange | 2.9 min | none |
 
 Every bench is over its budget, and this is listed in `signoff/pending` (`bench_time`). Every bench carries the two rings and the fourteen level shifters with their flip-flops as transistors, and the noise bench runs a transient of the rings before its three noise analyses. The converter bench took 14.5 minutes of CPU at tt when run alone with `signoff sim`.
+
+## Model bench
+
+The model bench (`benches/model.tcl`, a command bench) takes the parameters of `haviq_model` from transistor runs at the corner that it is given. It writes copies of the converter, tuning and noise decks into its run folder with sign-off's header and netlist in place of the cells from `build/`, adds a deck of 61 flip-flops for the capture offsets, and starts the four ngspice runs at once. ngspice reads sign-off's `.spiceinit` through `SPICE_USERINIT_DIR`, so the tuning copy gives the tuning bench's frequencies exactly (tt, all 9 levels alike to six digits).
+
+| Parameter | Run | Fit |
+|---|---|---|
+| curve | tuning sweep | ring frequency at each of the 9 levels, as the tuning bench measures it |
+| edges | tuning sweep, 0.9 V level | mean time of each level shifter output's rising and falling crossings of vdd/2 against m T/28 after the master's rising crossing, mean over the 28 removed |
+| capture | 61 flip-flops, data edges 250 ps before to 50 ps after the clock edge in 5 ps steps | data-to-clock time at which each direction is still captured, about the mean of the two |
+| noise | noise bench, worst of its three levels | density fitted to white + flicker/f in relative error |
+| jitter | tuning sweep (ring current and frequency at 0.9 V) and noise bench (ring supply at 0.9 V) | white frequency noise from the phase-noise formula of a ring of CMOS inverters (A. A. Abidi, "Phase Noise and Jitter in CMOS Ring Oscillators", IEEE Journal of Solid-State Circuits, 2006), with V_char = (V_ring - 0.4 V) / (2/3) and eta = 1 assumed |
+
+The parameter file goes to `model.params` in the run folder. Icarus then runs the model with `benches/model_tb.sv` four times: a -6 dBFS tone at bin 41 of a 16384-count record (about 1.001 MHz) after 1024 clocks, the same tone with noise and nonlinearity off for both rings and for the master alone, and the three DC levels of the converter bench with its timing. `scripts/sndr.tcl` takes the signal bin alone as signal and every other bin up to 5 MHz, DC excluded, as noise and distortion. The agreement is the worst difference of the mean counts over 100 clocks against the converter run, in % of 14 counts. The ring jitter is an estimate, and both the bench and the model say so in their logs.
+
+| Sub-run | Wall time at tt |
+|---|---|
+| converter | 31.3 min |
+| tuning | 15.5 min |
+| capture | 5.0 min |
+| noise | 2.7 min |
+| fits and Icarus | 10 s |
+
+These times were taken with about ten ngspice runs of other work on the eight cores. The converter run alone takes about 15 CPU minutes at tt, so the bench's 20-minute budget holds only on a quiet machine.
