@@ -50,9 +50,9 @@ The drawn core is now simulated extracted in every bench of both configurations 
 | power | converter.power_mw | at most 1.8 mW (tt) | 1.844, open | tt | converter bench at tt, commit dee5bda |
 | function_typical | converter.code_error_pct | at most 2 % | 0.031 | tt | converter bench at tt, commit dee5bda |
 | area | core.area_um2 | | 3273.5 um² | | `signoff run signoff/core.toml`, commit eeeaf7d |
-| sndr | model.sndr_db | at least 44 dB | 46.4 | tt | model bench at tt, see below |
-| sqnr_gain | model.sqnr_gain_db | at least 4.5 dB | 6.61 | tt | model bench at tt |
-| model_agreement | model.agreement_pct | at most 2 % | 0.048 | tt | model bench at tt |
+| sndr | model.sndr_db | at least 44 dB | 46.4, 48.8 | tt, ss_cold | `signoff sim signoff/haviq.toml model --corner ss_cold`, commit a661ca8; at tt the fits and Icarus runs of a661ca8 on the transistor runs of `--corner tt` |
+| sqnr_gain | model.sqnr_gain_db | at least 4.5 dB | 6.61, 4.62 | tt, ss_cold | as sndr |
+| model_agreement | model.agreement_pct | at most 2 % | 0.048, 0.071 | tt, ss_cold | as sndr |
 
 The table below is the last whole sign-off run, on the schematic core before it was drawn.
 
@@ -142,12 +142,14 @@ The model bench (`benches/model.tcl`, a command bench) takes the parameters of `
 
 The parameter file goes to `model.params` in the run folder. Icarus then runs the model with `benches/model_tb.sv` four times: a -6 dBFS tone at bin 41 of a 16384-count record (about 1.001 MHz) after 1024 clocks, the same tone with noise and nonlinearity off for both rings and for the master alone, and the three DC levels of the converter bench with its timing. `scripts/sndr.tcl` takes the signal bin alone as signal and every other bin up to 5 MHz, DC excluded, as noise and distortion. The agreement is the worst difference of the mean counts over 100 clocks against the converter run, in % of 14 counts. The ring jitter is an estimate, and both the bench and the model say so in their logs.
 
-| Sub-run | Wall time at tt |
-|---|---|
-| converter | 31.3 min |
-| tuning | 15.5 min |
-| capture | 5.0 min |
-| noise | 2.7 min |
-| fits and Icarus | 10 s |
+At tt the SNDR is set by the curve's nonlinearity: the same record gives 54.3 dB with the least-squares line in place of the curve, and 46.4 dB with front-end noise off, so noise, edge delays and the jitter estimate cost little. The SQNR gain at ss_cold (4.62 dB) is close to its 4.5 dB limit.
+
+| Sub-run | Wall time at tt | Wall time at ss_cold |
+|---|---|---|
+| converter | 31.3 min | 34.1 min |
+| tuning | 15.5 min | 14.1 min |
+| capture | 5.0 min | 4.7 min |
+| noise | 2.7 min | 2.7 min |
+| fits and Icarus | 10 s | 10 s |
 
 These times were taken with about ten ngspice runs of other work on the eight cores. The converter run alone takes about 15 CPU minutes at tt, so the bench's 20-minute budget holds only on a quiet machine.
