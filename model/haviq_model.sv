@@ -67,8 +67,7 @@ module haviq_model (
     logic       reset_n;
     logic [13:0] even_bits;
     logic [13:0] odd_bits;
-    int         even_ones;
-    int         odd_ones;
+    int         ones [3];
     int         history [32];
     int         newest;
     int         phase;
@@ -367,8 +366,8 @@ module haviq_model (
 
     always @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            even_ones = 0;
-            odd_ones = 0;
+            foreach (ones[i])
+                ones[i] = 0;
             phase = 0;
             newest = 0;
             foreach (history[i])
@@ -382,22 +381,24 @@ module haviq_model (
             newest = (newest + 1) % 32;
             history[newest] = count;
 
-            // weights 1 2 .. 8 .. 2 1 on the counts two to sixteen clocks before this one
+            // weights 1 2 .. 8 .. 2 1 on the counts eight to twenty-two clocks before this one
             if (phase == 7) begin
                 sum = 0;
                 for (int t = 1; t <= 15; t++)
-                    sum += (t <= 8 ? t : 16 - t) * history[(newest - t - 1 + 32) % 32];
+                    sum += (t <= 8 ? t : 16 - t) * history[(newest - t - 7 + 32) % 32];
                 dout <= sum[9:0];
             end
             dvalid <= (phase == 7);
             phase = (phase + 1) % 8;
 
-            count <= even_ones + odd_ones;
+            // four registers from toggle to count
+            count <= ones[2];
+            ones[2] = ones[1];
+            ones[1] = ones[0];
             // Icarus counts the unmasked vector when $countones is given an expression
             even_bits = toggle & 14'b01010101010101;
             odd_bits = toggle & 14'b10101010101010;
-            even_ones = $countones(even_bits);
-            odd_ones = $countones(odd_bits);
+            ones[0] = $countones(even_bits) + $countones(odd_bits);
         end
 
 endmodule

@@ -9,25 +9,48 @@ module haviq_dsp (
     output logic        dvalid
 );
 
-    logic [1:0] reset_sync;
-    logic       reset_n;
-    logic [2:0] even_sum;
-    logic [2:0] odd_sum;
-    logic [9:0] integrator1;
-    logic [9:0] integrator2;
-    logic [2:0] phase;
-    logic [9:0] comb1_delay;
-    logic [9:0] comb2_delay;
-    logic [9:0] comb1;
-    logic [9:0] comb2;
+    // the filter runs in 2-bit chunks, chunk k one clock behind chunk k - 1
+    localparam int CHUNKS = 5;
+    localparam int WIDTH = 2;
 
-    function automatic logic [2:0] popcount7(input logic [6:0] bits);
-        logic [2:0] sum;
-        sum = '0;
-        for (int i = 0; i < 7; i++)
-            sum = sum + {2'b00, bits[i]};
-        return sum;
-    endfunction
+    // count is two clocks later than a two-stage popcount would give, and the skew of the
+    // chunks plus the comb register add six more, so the words come exactly one decimated
+    // period late and keep the phase of the counter
+    localparam logic [2:0] COMB1_PHASE = 3'd1;
+    localparam logic [2:0] WORD_PHASE = 3'd7;
+
+    logic [1:0]  reset_sync;
+    logic        reset_n;
+    logic [13:0] toggle_reg;
+    logic [2:0]  even_upper;
+    logic [1:0]  even_lower;
+    logic [2:0]  odd_upper;
+    logic [1:0]  odd_lower;
+    logic [2:0]  even_sum;
+    logic [2:0]  odd_sum;
+    logic [1:0]  count_upper;
+    logic [2:0]  phase;
+
+    logic [CHUNKS-1:0][WIDTH-1:0] increment;
+    logic [CHUNKS-1:0][WIDTH-1:0] integrator1;
+    logic [CHUNKS-1:0][WIDTH-1:0] integrator2;
+    logic [CHUNKS-1:0][WIDTH-1:0] integrator1_next;
+    logic [CHUNKS-1:0][WIDTH-1:0] integrator2_next;
+    logic [CHUNKS-1:0]            carry1_out;
+    logic [CHUNKS-1:0]            carry2_out;
+    logic [CHUNKS-1:1]            carry1;
+    logic [CHUNKS-1:1]            carry2;
+
+    logic [CHUNKS-1:0][WIDTH-1:0] comb1;
+    logic [CHUNKS-1:0][WIDTH-1:0] comb2;
+    logic [CHUNKS-1:0][WIDTH-1:0] comb1_delay;
+    logic [CHUNKS-1:0][WIDTH-1:0] comb2_delay;
+    logic [CHUNKS-1:0][WIDTH-1:0] comb1_next;
+    logic [CHUNKS-1:0][WIDTH-1:0] comb2_next;
+    logic [CHUNKS-1:0]            borrow1_out;
+    logic [CHUNKS-1:0]            borrow2_out;
+    logic [CHUNKS-1:1]            borrow1;
+    logic [CHUNKS-1:1]            borrow2;
 
     // reset asserts at once and releases on the second clock edge
     always_ff @(posedge clk or negedge rst_n)
@@ -38,47 +61,91 @@ module haviq_dsp (
 
     assign reset_n = reset_sync[1];
 
-    // master phases on even bits, slave phases on odd bits
+    // popcount: master phases on even bits, slave phases on odd bits
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            even_sum <= '0;
-            odd_sum  <= '0;
-            count    <= '0;
+            toggle_reg <= '0;
+            even_upper <= '0;
+            even_lower <= '0;
+            odd_upper  <= '0;
+            odd_lower  <= '0;
+            even_sum   <= '0;
+            odd_sum    <= '0;
+            count      <= '0;
         end else begin
-            even_sum <= popcount7({toggle[12], toggle[10], toggle[8], toggle[6], toggle[4], toggle[2], toggle[0]});
-            odd_sum  <= popcount7({toggle[13], toggle[11], toggle[9], toggle[7], toggle[5], toggle[3], toggle[1]});
-            count    <= {1'b0, even_sum} + {1'b0, odd_sum};
+            toggle_reg <= toggle;
+            even_upper <= 3'(toggle_reg[12]) + 3'(toggle_reg[10]) + 3'(toggle_reg[8]) + 3'(toggle_reg[6]);
+            even_lower <= 2'(toggle_reg[4]) + 2'(toggle_reg[2]) + 2'(toggle_reg[0]);
+            odd_upper  <= 3'(toggle_reg[13]) + 3'(toggle_reg[11]) + 3'(toggle_reg[9]) + 3'(toggle_reg[7]);
+            odd_lower  <= 2'(toggle_reg[5]) + 2'(toggle_reg[3]) + 2'(toggle_reg[1]);
+            even_sum   <= even_upper + 3'(even_lower);
+            odd_sum    <= odd_upper + 3'(odd_lower);
+            count      <= 4'(even_sum) + 4'(odd_sum);
         end
 
-    // integrators wrap; the combs recover the exact sum since it never exceeds 896
+    // integrators, wrapping at 10 bits with a registered carry between chunks
+    assign increment = {{(CHUNKS - 2) * WIDTH{1'b0}}, count_upper, count[1:0]};
+
+    always_comb
+        for (int k = 0; k < CHUNKS; k++) begin
+            {carry1_out[k], integrator1_next[k]} =
+                integrator1[k] + increment[k] + (WIDTH + 1)'(k == 0 ? 1'b0 : carry1[k]);
+            {carry2_out[k], integrator2_next[k]} =
+                integrator2[k] + integrator1[k] + (WIDTH + 1)'(k == 0 ? 1'b0 : carry2[k]);
+        end
+
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
+            count_upper <= '0;
             integrator1 <= '0;
             integrator2 <= '0;
+            carry1      <= '0;
+            carry2      <= '0;
             phase       <= '0;
         end else begin
-            integrator1 <= integrator1 + {6'b0, count};
-            integrator2 <= integrator2 + integrator1;
+            count_upper <= count[3:2];
+            integrator1 <= integrator1_next;
+            integrator2 <= integrator2_next;
+            carry1      <= carry1_out[CHUNKS-2:0];
+            carry2      <= carry2_out[CHUNKS-2:0];
             phase       <= phase + 3'd1;
         end
 
-    // combs at the eighth clock
-    assign comb1 = integrator2 - comb1_delay;
-    assign comb2 = comb1 - comb2_delay;
+    // combs at the eighth clock, chunk by chunk, with a registered borrow
+    always_comb
+        for (int k = 0; k < CHUNKS; k++) begin
+            {borrow1_out[k], comb1_next[k]} = {1'b0, integrator2[k]} - {1'b0, comb1_delay[k]}
+                - (WIDTH + 1)'(k == 0 ? 1'b0 : borrow1[k]);
+            {borrow2_out[k], comb2_next[k]} = {1'b0, comb1[k]} - {1'b0, comb2_delay[k]}
+                - (WIDTH + 1)'(k == 0 ? 1'b0 : borrow2[k]);
+        end
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
+            comb1       <= '0;
+            comb2       <= '0;
             comb1_delay <= '0;
             comb2_delay <= '0;
+            borrow1     <= '0;
+            borrow2     <= '0;
             dout        <= '0;
             dvalid      <= 1'b0;
         end else begin
-            dvalid <= (phase == 3'd7);
-            if (phase == 3'd7) begin
-                comb1_delay <= integrator2;
-                comb2_delay <= comb1;
-                dout        <= comb2;
+            for (int k = 0; k < CHUNKS; k++) begin
+                if (phase == COMB1_PHASE + 3'(k)) begin
+                    comb1[k]       <= comb1_next[k];
+                    comb1_delay[k] <= integrator2[k];
+                end
+                if (phase == COMB1_PHASE + 3'(k + 1)) begin
+                    comb2[k]       <= comb2_next[k];
+                    comb2_delay[k] <= comb1[k];
+                end
             end
+            borrow1 <= borrow1_out[CHUNKS-2:0];
+            borrow2 <= borrow2_out[CHUNKS-2:0];
+            dvalid  <= (phase == WORD_PHASE);
+            if (phase == WORD_PHASE)
+                dout <= comb2;
         end
 
 endmodule

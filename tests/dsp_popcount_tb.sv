@@ -11,7 +11,7 @@ module dsp_popcount_tb;
     int          words;
     int          word_sum;
     int          gap;
-    logic [13:0] history [0:1];
+    logic [13:0] history [0:3];
     int          failures = 0;
     int          checked = 0;
     int          seed = 7;
@@ -49,13 +49,14 @@ module dsp_popcount_tb;
                 3: toggle = 14'b01010101010101;
                 default: toggle = $random(seed);
             endcase
-            history[1] = history[0];
+            for (int i = 3; i > 0; i--)
+                history[i] = history[i - 1];
             history[0] = toggle;
             @(negedge clk);
-            if (cycle >= 1) begin
+            if (cycle >= 3) begin
                 checked++;
-                if ($isunknown(count) || count !== ones(history[1])) begin
-                    $display("FAIL cycle %0d: count %0d for toggles %b", cycle, count, history[1]);
+                if ($isunknown(count) || count !== ones(history[3])) begin
+                    $display("FAIL cycle %0d: count %0d for toggles %b", cycle, count, history[3]);
                     failures++;
                 end
             end
