@@ -76,7 +76,7 @@ module logic_tb;
     // a known count and word once the pipeline and both combs have settled
     task automatic level_with_answer(input real level, input int answer, input int clocks);
         expected_count = -1;
-        hold(level, 32);
+        hold(level, 40);
         expected_count = answer;
         expected_dout = answer * 64;
         hold(level, clocks);

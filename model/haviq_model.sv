@@ -381,14 +381,14 @@ module haviq_model (
             newest = (newest + 1) % 32;
             history[newest] = count;
 
-            // weights 1 2 .. 8 .. 2 1 on the counts eight to twenty-two clocks before this one
-            if (phase == 7) begin
+            // weights 1 2 .. 8 .. 2 1 on the counts thirteen to twenty-seven clocks before this one
+            if (phase == 4) begin
                 sum = 0;
                 for (int t = 1; t <= 15; t++)
-                    sum += (t <= 8 ? t : 16 - t) * history[(newest - t - 7 + 32) % 32];
+                    sum += (t <= 8 ? t : 16 - t) * history[(newest - t - 12 + 32) % 32];
                 dout <= sum[9:0];
             end
-            dvalid <= (phase == 7);
+            dvalid <= (phase == 4);
             phase = (phase + 1) % 8;
 
             // four registers from toggle to count

@@ -9,15 +9,12 @@ module haviq_dsp (
     output logic        dvalid
 );
 
-    // the filter runs in 2-bit chunks, chunk k one clock behind chunk k - 1
-    localparam int CHUNKS = 5;
-    localparam int WIDTH = 2;
-
-    // count is two clocks later than a two-stage popcount would give, and the skew of the
-    // chunks plus the comb register add six more, so the words come exactly one decimated
-    // period late and keep the phase of the counter
-    localparam logic [2:0] COMB1_PHASE = 3'd1;
-    localparam logic [2:0] WORD_PHASE = 3'd7;
+    // phases of the one-hot counter: the combs start one bit at a time from phase 1,
+    // the low two bits of the second comb are held at phase 2, and the word leaves at
+    // phase 4, thirteen clocks after a decimator without the skew
+    localparam int COMB1_PHASE = 1;
+    localparam int HOLD_PHASE = 2;
+    localparam int WORD_PHASE = 4;
 
     logic [1:0]  reset_sync;
     logic        reset_n;
@@ -28,29 +25,32 @@ module haviq_dsp (
     logic [1:0]  odd_lower;
     logic [2:0]  even_sum;
     logic [2:0]  odd_sum;
-    logic [1:0]  count_upper;
-    logic [2:0]  phase;
+    logic [7:0]  phase;
 
-    logic [CHUNKS-1:0][WIDTH-1:0] increment;
-    logic [CHUNKS-1:0][WIDTH-1:0] integrator1;
-    logic [CHUNKS-1:0][WIDTH-1:0] integrator2;
-    logic [CHUNKS-1:0][WIDTH-1:0] integrator1_next;
-    logic [CHUNKS-1:0][WIDTH-1:0] integrator2_next;
-    logic [CHUNKS-1:0]            carry1_out;
-    logic [CHUNKS-1:0]            carry2_out;
-    logic [CHUNKS-1:1]            carry1;
-    logic [CHUNKS-1:1]            carry2;
+    logic [3:1] count_delay1;
+    logic [3:2] count_delay2;
+    logic       count_delay3;
+    logic [9:0] increment;
+    logic [9:0] integrator1;
+    logic [9:0] integrator2;
+    logic [9:1] carry1;
+    logic [9:1] carry2;
+    logic [9:0] carry1_in;
+    logic [9:0] carry2_in;
 
-    logic [CHUNKS-1:0][WIDTH-1:0] comb1;
-    logic [CHUNKS-1:0][WIDTH-1:0] comb2;
-    logic [CHUNKS-1:0][WIDTH-1:0] comb1_delay;
-    logic [CHUNKS-1:0][WIDTH-1:0] comb2_delay;
-    logic [CHUNKS-1:0][WIDTH-1:0] comb1_next;
-    logic [CHUNKS-1:0][WIDTH-1:0] comb2_next;
-    logic [CHUNKS-1:0]            borrow1_out;
-    logic [CHUNKS-1:0]            borrow2_out;
-    logic [CHUNKS-1:1]            borrow1;
-    logic [CHUNKS-1:1]            borrow2;
+    logic [9:0] comb1;
+    logic [9:0] comb2;
+    logic [9:0] comb1_delay;
+    logic [9:0] comb2_delay;
+    logic [9:1] borrow1;
+    logic [9:1] borrow2;
+    logic [9:0] borrow1_in;
+    logic [9:0] borrow2_in;
+    logic [1:0] comb2_low;
+
+    function automatic logic [9:0] majority(input logic [9:0] a, input logic [9:0] b, input logic [9:0] c);
+        return (a & b) | (a & c) | (b & c);
+    endfunction
 
     // reset asserts at once and releases on the second clock edge
     always_ff @(posedge clk or negedge rst_n)
@@ -83,42 +83,36 @@ module haviq_dsp (
             count      <= 4'(even_sum) + 4'(odd_sum);
         end
 
-    // integrators, wrapping at 10 bits with a registered carry between chunks
-    assign increment = {{(CHUNKS - 2) * WIDTH{1'b0}}, count_upper, count[1:0]};
-
-    always_comb
-        for (int k = 0; k < CHUNKS; k++) begin
-            {carry1_out[k], integrator1_next[k]} =
-                integrator1[k] + increment[k] + (WIDTH + 1)'(k == 0 ? 1'b0 : carry1[k]);
-            {carry2_out[k], integrator2_next[k]} =
-                integrator2[k] + integrator1[k] + (WIDTH + 1)'(k == 0 ? 1'b0 : carry2[k]);
-        end
+    // integrators wrap at 10 bits; every bit has its own registered carry, so bit k runs
+    // k clocks behind bit 0 and count bit k is delayed to match
+    assign increment = {6'b0, count_delay3, count_delay2[2], count_delay1[1], count[0]};
+    assign carry1_in = {carry1, 1'b0};
+    assign carry2_in = {carry2, 1'b0};
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            count_upper <= '0;
-            integrator1 <= '0;
-            integrator2 <= '0;
-            carry1      <= '0;
-            carry2      <= '0;
-            phase       <= '0;
+            count_delay1 <= '0;
+            count_delay2 <= '0;
+            count_delay3 <= 1'b0;
+            integrator1  <= '0;
+            integrator2  <= '0;
+            carry1       <= '0;
+            carry2       <= '0;
+            phase        <= 8'b1;
         end else begin
-            count_upper <= count[3:2];
-            integrator1 <= integrator1_next;
-            integrator2 <= integrator2_next;
-            carry1      <= carry1_out[CHUNKS-2:0];
-            carry2      <= carry2_out[CHUNKS-2:0];
-            phase       <= phase + 3'd1;
+            count_delay1 <= count[3:1];
+            count_delay2 <= count_delay1[3:2];
+            count_delay3 <= count_delay2[3];
+            integrator1  <= integrator1 ^ increment ^ carry1_in;
+            integrator2  <= integrator2 ^ integrator1 ^ carry2_in;
+            carry1       <= 9'(majority(integrator1, increment, carry1_in));
+            carry2       <= 9'(majority(integrator2, integrator1, carry2_in));
+            phase        <= {phase[6:0], phase[7]};
         end
 
-    // combs at the eighth clock, chunk by chunk, with a registered borrow
-    always_comb
-        for (int k = 0; k < CHUNKS; k++) begin
-            {borrow1_out[k], comb1_next[k]} = {1'b0, integrator2[k]} - {1'b0, comb1_delay[k]}
-                - (WIDTH + 1)'(k == 0 ? 1'b0 : borrow1[k]);
-            {borrow2_out[k], comb2_next[k]} = {1'b0, comb1[k]} - {1'b0, comb2_delay[k]}
-                - (WIDTH + 1)'(k == 0 ? 1'b0 : borrow2[k]);
-        end
+    // combs at the eighth clock, bit k at the kth clock after bit 0, with a registered borrow
+    assign borrow1_in = {borrow1, 1'b0};
+    assign borrow2_in = {borrow2, 1'b0};
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
@@ -128,24 +122,29 @@ module haviq_dsp (
             comb2_delay <= '0;
             borrow1     <= '0;
             borrow2     <= '0;
+            comb2_low   <= '0;
             dout        <= '0;
             dvalid      <= 1'b0;
         end else begin
-            for (int k = 0; k < CHUNKS; k++) begin
-                if (phase == COMB1_PHASE + 3'(k)) begin
-                    comb1[k]       <= comb1_next[k];
+            for (int k = 0; k < 10; k++) begin
+                if (phase[(COMB1_PHASE + k) % 8]) begin
+                    comb1[k]       <= integrator2[k] ^ comb1_delay[k] ^ borrow1_in[k];
                     comb1_delay[k] <= integrator2[k];
                 end
-                if (phase == COMB1_PHASE + 3'(k + 1)) begin
-                    comb2[k]       <= comb2_next[k];
+                if (phase[(COMB1_PHASE + k + 1) % 8]) begin
+                    comb2[k]       <= comb1[k] ^ comb2_delay[k] ^ borrow2_in[k];
                     comb2_delay[k] <= comb1[k];
                 end
             end
-            borrow1 <= borrow1_out[CHUNKS-2:0];
-            borrow2 <= borrow2_out[CHUNKS-2:0];
-            dvalid  <= (phase == WORD_PHASE);
-            if (phase == WORD_PHASE)
-                dout <= comb2;
+            borrow1 <= 9'(majority(~integrator2, comb1_delay, borrow1_in));
+            borrow2 <= 9'(majority(~comb1, comb2_delay, borrow2_in));
+
+            // bits 0 and 1 of the next word arrive before bit 9 of this one
+            if (phase[HOLD_PHASE])
+                comb2_low <= comb2[1:0];
+            dvalid <= phase[WORD_PHASE];
+            if (phase[WORD_PHASE])
+                dout <= {comb2[9:2], comb2_low};
         end
 
 endmodule

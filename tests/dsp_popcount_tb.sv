@@ -86,12 +86,12 @@ module dsp_popcount_tb;
 
         // a single toggle: the words take one phase of the 64 gain, so they sum to 8
         toggle = '0;
-        repeat (40) @(negedge clk);
+        repeat (60) @(negedge clk);
         toggle = 14'b00000000000001;
         @(negedge clk);
         toggle = '0;
         word_sum = 0;
-        repeat (40) begin
+        repeat (60) begin
             @(negedge clk);
             if (dvalid)
                 word_sum += dout;
@@ -104,7 +104,7 @@ module dsp_popcount_tb;
 
         // full count
         toggle = '1;
-        repeat (40) @(negedge clk);
+        repeat (60) @(negedge clk);
         checked++;
         if (count !== 4'd14 || dout !== 10'd896) begin
             $display("FAIL full count: count %0d dout %0d", count, dout);
