@@ -38,8 +38,10 @@ if {[info exists env(NUM_CORES)]} {
     set cores [exec nproc]
 }
 
-# the flow repairs both corners; SYNTH_ARGS -noabc keeps the adders from
-# becoming slow ripple chains on sky130hd
+# the flow repairs both corners. With the kit's adder map the popcount's 3-bit adders
+# became chains of fa cells and missed setup by 0.70 ns at the slow corner; with the map
+# left empty and -noabc (Yosys' generic ABC pass skipped, the flow's own ABC mapping
+# kept) the same RTL met it by 0.044 ns
 set settings [list \
     DESIGN_NAME haviq_dsp \
     DESIGN_NICKNAME haviq_dsp \
