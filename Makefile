@@ -117,3 +117,11 @@ sampler-timing: netlist
 # the logic through the OpenROAD flow by hand, into build/flow
 flow:
 	tclsh flow/flow.tcl
+
+# the datasheet's curves from a whole sign-off run in build/signoff/haviq, drawn with
+# matplotlib from a virtual environment in build/; not part of CI
+.PHONY: plots
+PLOT_RUN ?= the sign-off run in build/signoff/haviq
+plots:
+	test -x build/plots/bin/python || { python3 -m venv build/plots && build/plots/bin/pip install -q matplotlib; }
+	build/plots/bin/python doc/plots.py "$(PLOT_RUN)" build/signoff/haviq doc

@@ -144,3 +144,21 @@ Clock tree
 
 Power over the limit
    The whole converter took 1.98 mW at tt with vin at 1.1 V (the worst level), against the 1.8 mW row: 0.67 mW from vdda (the V-to-I converter about 0.39 mW with its replica, injection and knee tail, the rings 0.26 mW) and 1.31 mW from vddd. This was the first recorded attempt on the power row. The second attempt redrew the level shifter, whose 14 copies then took 0.146 mW instead of 0.181 mW with recorded tt ring waveforms played into them, but the converter bench at tt still gives 1.99 mW (vdda 0.67 mW, vddd 1.32 mW), because the rings run 0.7 % faster on the lighter load and the flip-flops, gates and clock buffer dominate vddd. The clock buffer alone offers 46 uW: a clkbuf_4 in place of the clkbuf_16 takes 296 uW against 342 uW with the 28 flip-flops clocked and their data still, at 214 ps instead of 122 ps of latency (one clock tree deck at tt). The row stays open.
+
+Logic
+-----
+
+Adders too slow at the slow corner
+   Through the stock flow on sky130hd at a 2.5 ns clock, with the slow Liberty at 100 C and 1.60 V and a 5 % derate, the first decimator missed setup by 4.26 ns (flow bench, commit 0d8192d). The second 10-bit integrator came out of synthesis as a ripple carry chain of seven maj3 cells, 7.09 ns against 2.83 ns required, and the popcount sat straight behind the toggle inputs, which arrive 1.53 ns after the clock pin at ss_cold (the samplers' clock buffer, clock-to-output and XOR). The toggles are now registered with nothing in front of the flip-flops, the popcount has three register stages behind them, and both integrators and both combs work one bit at a time, each bit with its own registered carry or borrow, so that bit k runs k clocks behind bit 0. Two-bit chunks with a binary phase counter still missed by 0.51 ns, so the phase is a one-hot ring of eight flip-flops that drive the enables directly. The words are the same sinc-squared words, 13 clocks later, and count comes 4 clocks after the toggles instead of 2. The flow bench gives a setup slack of +0.044 ns, a hold slack of +0.127 ns, no violations and 6997 um2 (``signoff sim signoff/haviq.toml flow``, on the logic of commit 98a09dd, alike with two and with eight threads). With the flow's default adder map and ABC pass the same RTL missed by 0.70 ns, because the popcount's small adders became chains of full-adder cells, so the flow keeps Yosys's own mapping without ABC.
+
+Model
+-----
+
+SNDR set by the curve
+   At tt the model gives 46.4 dB SNDR with the fitted curve, 54.3 dB with the curve replaced by its least-squares line, and 46.4 dB with either the front-end noise or the edge delays switched off (model bench, tt, on the fits of one run). The 0.3 % residual of the tuning curve is therefore the largest error term, as the plan's budget (52 dB for 0.3 %) underestimated: the residual is not a clean second harmonic, and its higher harmonics of a 1 MHz tone stay inside the 5 MHz band.
+
+SQNR gain near its limit at ss_cold
+   The model gives an SQNR gain of 4.62 dB at ss_cold against 4.5 dB, and 6.61 dB at tt. The flip-flops need 156 ps of setup at ss_cold and their capture offsets differ by 90 ps between rising and falling data, which moves the slave edges from the midpoints with alternating sign. The row is met at both corners measured.
+
+Supply sensitivity
+   vref is a tap of a divider on vdda, while vin is not, so the count follows the supply. At tt the ring runs 66.9 MHz at vin = 0.9 V with vdd at 1.71 V and 58.7 MHz at 1.89 V (tuning runs of the datasheet's configuration, commit 52cda38 circuit), about -46 MHz/V or 59 % of the 76.7 MHz span per volt. The specification sets no supply rejection, and a reference from a bandgap would remove most of it.

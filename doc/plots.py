@@ -1,0 +1,90 @@
+"""Draws the datasheet's curves from one sign-off run's folders.
+
+Run with a Python that has matplotlib (make plots sets one up in build/):
+    python doc/plots.py RUN_LABEL SIGNOFF_DIR OUT_DIR
+SIGNOFF_DIR is build/signoff/haviq of a whole run; the plots name RUN_LABEL.
+"""
+
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+
+def figures(path):
+    values = {}
+    with open(path) as log:
+        for line in log:
+            match = re.match(r"^(\w+) = (\S+)$", line.strip())
+            if match:
+                values[match.group(1)] = float(match.group(2))
+    if not values:
+        raise SystemExit(f"plots: no figures in {path}")
+    return values
+
+
+def tuning(run, folder, out):
+    plt.figure(figsize=(6, 4), dpi=100)
+    for corner in CORNERS:
+        values = figures(os.path.join(folder, "spec", "tuning", corner, "post.log"))
+        points = sorted((float(name[2:6].replace("v", ".")), value)
+                        for name, value in values.items() if re.match(r"^f_\dv\d\d_mhz$", name))
+        if len(points) != 9:
+            raise SystemExit(f"plots: {len(points)} tuning levels at {corner}, 9 expected")
+        plt.plot([p[0] for p in points], [p[1] for p in points], marker="o",
+                 label=f"{corner}: span {values['span_mhz']:.1f} MHz, linearity {values['linearity_pct']:.2f} %")
+    plt.xlabel("vin (V)")
+    plt.ylabel("ring frequency (MHz)")
+    plt.title(f"Tuning curve, extracted core ({run})", fontsize=9)
+    plt.grid(True, alpha=0.3)
+    plt.legend(fontsize=8)
+    plt.tight_layout()
+    plt.savefig(os.path.join(out, "tuning.png"))
+    plt.close()
+
+
+def spectrum(run, folder, out):
+    import numpy
+
+    worst = None
+    for corner in CORNERS:
+        values = figures(os.path.join(folder, "spec", "model", corner, "command.log"))
+        if worst is None or values["sndr_db"] < worst[1]:
+            worst = (corner, values["sndr_db"])
+    corner, sndr = worst
+    record = numpy.loadtxt(os.path.join(folder, "spec", "model", corner, "tone.txt"))
+    count = len(record)
+    power = numpy.abs(numpy.fft.rfft(record - record.mean())) ** 2
+    power /= power.max()
+    frequency = numpy.arange(len(power)) * 400e6 / count
+    shown = frequency <= 40e6
+    plt.figure(figsize=(6, 4), dpi=100)
+    plt.plot(frequency[shown] / 1e6, 10 * numpy.log10(power[shown] + 1e-20), linewidth=0.7)
+    plt.axvline(5, color="grey", linestyle="--", linewidth=0.8)
+    plt.xlabel("frequency (MHz)")
+    plt.ylabel("power relative to the tone (dB)")
+    plt.ylim(-120, 5)
+    plt.title(f"Model count spectrum at {corner}, -6 dBFS tone, {count} samples, "
+              f"SNDR {sndr:.1f} dB in 5 MHz ({run})", fontsize=8)
+    plt.grid(True, alpha=0.3)
+    plt.tight_layout()
+    plt.savefig(os.path.join(out, "model_spectrum.png"))
+    plt.close()
+
+
+def main():
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: plots.py RUN_LABEL SIGNOFF_DIR OUT_DIR")
+    run, folder, out = sys.argv[1:]
+    tuning(run, folder, out)
+    spectrum(run, folder, out)
+
+
+if __name__ == "__main__":
+    main()

@@ -89,6 +89,8 @@ The verdict of that run is SIGNOFF OPEN: every row that fails stands in `signoff
 | `make crossings` | runs the tuning, edges, noise, startup and overrange benches at the six crossings of `crossings/crossings.toml` and writes their table into `doc/crossings.md`, misses included; not part of CI |
 | `make core-image` | draws `doc/core_layout.png` from the built GDS |
 | `make flow` | takes `haviq_dsp` through OpenROAD-flow-scripts on sky130hd into `build/flow` and prints its slacks, violations and area, as the sign-off bench `flow` does |
+| `make datasheet-runs` | runs the datasheet's own benches outside CI (`datasheet/datasheet.toml`): power-up settling at the three corners and the tuning curve at tt with vdd at 1.71 V and 1.89 V |
+| `make plots` | draws `doc/tuning.png` and `doc/model_spectrum.png` from the whole sign-off run in `build/signoff/haviq`, with matplotlib from a virtual environment in `build/plots`; not part of CI |
 | `make sampler-timing` | times the samplers on transistors at ss_cold and ff_hot (`flow/sampler_timing.toml`) and writes `flow/sampler_timing.tcl`, the toggle input delay of the logic's SDC; not part of CI, and the generated file is committed |
 
 CI runs `.ci/run`, which installs the Debian packages it uses and calls `make test`.
@@ -111,9 +113,11 @@ The project needs the tool `signoff`, the machine's sign-off command, which judg
 | `scripts/crossings_table.tcl` | writes the crossing table from a crossings run |
 | `scripts/model_fit.tcl` | fits of the model's parameters (curve, edge delays, capture offsets, noise density, jitter estimate) and the parameter file |
 | `scripts/sndr.tcl` | SNDR of a coherent tone record |
+| `scripts/datasheet_tables.tcl` | writes the datasheet's table of rows from a sign-off run's `values.csv` |
+| `datasheet/` | configuration of the datasheet's runs outside CI |
 | `tests/` | unit tests of the measurement scripts and the logic, planted faults, test inputs |
 | `signoff/` | sign-off configurations (the converter, the drawn core), the copy of the locked limits, the list of open items |
-| `doc/` | design review, design notes, the drawn core's reference page, the crossing table |
+| `doc/` | datasheet, design review, design notes, the drawn core's reference page, the crossing table, the plots and their script |
 
 ## Bench CPU time
 
