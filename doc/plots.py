@@ -1,8 +1,10 @@
 """Draws the datasheet's curves from one sign-off run's folders.
 
 Run with a Python that has matplotlib (make plots sets one up in build/):
-    python doc/plots.py RUN_LABEL SIGNOFF_DIR OUT_DIR
-SIGNOFF_DIR is build/signoff/haviq of a whole run; the plots name RUN_LABEL.
+    python doc/plots.py RUN_LABEL SIGNOFF_DIR OUT_DIR [MODEL_LABEL MODEL_DIR]
+SIGNOFF_DIR is build/signoff/haviq of a whole run; the plots name RUN_LABEL. The
+model's spectrum comes from MODEL_DIR where given (a signoff sim folder of the model
+bench), at the worst corner that holds a model run.
 """
 
 import os
@@ -54,9 +56,15 @@ def spectrum(run, folder, out):
 
     worst = None
     for corner in CORNERS:
-        values = figures(os.path.join(folder, "spec", "model", corner, "command.log"))
+        log = os.path.join(folder, "spec", "model", corner, "command.log")
+        if not os.path.exists(log):
+            print(f"plots: no model run at {corner} in {folder}")
+            continue
+        values = figures(log)
         if worst is None or values["sndr_db"] < worst[1]:
             worst = (corner, values["sndr_db"])
+    if worst is None:
+        raise SystemExit(f"plots: no model run in {folder}")
     corner, sndr = worst
     record = numpy.loadtxt(os.path.join(folder, "spec", "model", corner, "tone.txt"))
     count = len(record)
@@ -79,11 +87,14 @@ def spectrum(run, folder, out):
 
 
 def main():
-    if len(sys.argv) != 4:
-        raise SystemExit("usage: plots.py RUN_LABEL SIGNOFF_DIR OUT_DIR")
-    run, folder, out = sys.argv[1:]
+    if len(sys.argv) not in (4, 6):
+        raise SystemExit("usage: plots.py RUN_LABEL SIGNOFF_DIR OUT_DIR [MODEL_LABEL MODEL_DIR]")
+    run, folder, out = sys.argv[1:4]
     tuning(run, folder, out)
-    spectrum(run, folder, out)
+    if len(sys.argv) == 6:
+        spectrum(sys.argv[4], sys.argv[5], out)
+    else:
+        spectrum(run, folder, out)
 
 
 if __name__ == "__main__":

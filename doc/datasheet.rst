@@ -1,0 +1,281 @@
+Haviq datasheet
+===============
+
+Haviq is an open-loop ring-VCO ADC for a SKY130 power-management chip. It converts a buck converter's current-sense voltage (0.7 V to 1.1 V, single-ended) into a count of 0 to 14 at 400 MS/s and a 10-bit word at 50 MS/s. A source-degenerated V-to-I converter starves two identical seven-stage differential rings with equal currents. A resistive network interpolates between opposite phases of consecutive master stages and injects the midpoints into the slave ring, so that 28 edges a period are sampled instead of 14 (L. M. Alvero-González, L. Hernández and E. Gutiérrez, "Resolution enhancement of VCO-based ADCs by passive interpolation and phase injection", sections II and III). Each stage of both rings is level-shifted and sampled by two flip-flops and an XOR (Madhulika, "Design of multi-bit multi-phase VCO-based ADC", section 2.2). The logic sums the fourteen toggle bits of each clock and decimates by 8 with a sinc-squared filter.
+
+Every figure below names the run that made it. Figures come from one of three sources, and each table says which: transistors (the V-to-I converter, the level shifters and the samplers from their schematics, the core from its extracted layout), the real-number model (whose parameters the model bench fits at that corner from transistor runs), or the routed logic.
+
+Ports
+-----
+
+===============  =========  ==================================  ================================================================
+Port             Direction  Range                               Function
+===============  =========  ==================================  ================================================================
+vdda             supply     1.71 V to 1.89 V                    V-to-I converter and both rings
+vdds             supply     as vdda                             level shifters; joins vdda on the chip
+vddd             supply     as vdda                             samplers' flip-flops and XOR gates, and the logic
+vddc             supply     as vddd                             samplers' clock buffer; joins vddd on the chip
+vss              ground     0 V                                 common ground and substrate
+vin              input      0.7 V to 1.1 V, safe 0 V to vdda    current-sense voltage, through the sensing network's 1 kohm
+ibias            input      10 uA into the pin                  reference of the ring floors and the over-range clamp
+en               input      0 or vdda                           enable; low holds both rings at stage 0
+clk              input      400 MHz, 0 to vddd                  sample clock
+toggle[13:0]     output     0 or vddd                           one toggle bit per sampled phase and clock, to the logic
+rst_n            input      0 or vddd                           logic reset, asynchronous assert, synchronous release
+count[3:0]       output     0 to 14                             registered sum of the toggle bits, 400 MS/s
+dout[9:0]        output     0 to 896                            sinc-squared by 8, 50 MS/s
+dvalid           output     one clk in eight                    dout is new
+===============  =========  ==================================  ================================================================
+
+Operating range
+---------------
+
+The supply runs from 1.71 V to 1.89 V and the temperature from -40 C to 125 C. The three corners of sign-off are tt (tt, 1.8 V, 25 C), ss_cold (ss, 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 125 C, resistors and capacitors low). The six crossings of process, supply, temperature and passives that no sign-off corner holds are run outside CI (table below).
+
+Rows of the specification
+-------------------------
+
+The figures below come from the runs named in the last column. Run A is the sign-off run that ``.ci/run`` started on a clean clone of commit 181c4e5 (its figures read from its run folders; the run had not ended when this page was written, and its verdict is not known). Its circuit is the one of this page: later commits changed only the logic, the model, the benches' time-outs and documents. Margins are the worst figure's distance to its limit in % of the limit. Where a row has no figure at a corner in these runs, the cell says which earlier run met it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Margin
+     - Source
+     - Run
+   * - span
+     - at least 70 MHz
+     - 77.25
+     - 75.30
+     - 71.04
+     - 1.5 %
+     - transistors, core extracted
+     - A
+   * - fmax
+     - at most 195 MHz
+     - 101.3
+     - 96.8
+     - 94.2
+     - 48 %
+     - transistors, core extracted
+     - A
+   * - linearity
+     - at most 0.5 %
+     - 0.317
+     - 0.161
+     - 0.238
+     - 37 %
+     - transistors, core extracted
+     - A
+   * - noise
+     - at most 40 uV
+     - 34.0
+     - 33.1
+     - 38.1
+     - 4.8 %
+     - .noise on transistors
+     - A
+   * - edge
+     - at most 5 %
+     - 1.04
+     - met
+     - met
+     - 79 % at tt
+     - transistors, core extracted
+     - tt: ``signoff sim``, commit ea414db; all corners met in the CI run of commit b2d7d7e
+   * - edge_mismatch
+     - sigma at most 3 %
+     - 0.44 (30 samples, 125.0 MHz)
+     -
+     -
+     - 85 %
+     - transistors, core extracted
+     - A (sample sigma of the 30 runs' error_pct)
+   * - power
+     - at most 1.8 mW at tt
+     - 1.864, missed
+     -
+     -
+     - -3.6 %
+     - transistors, core extracted
+     - converter bench, ``signoff sim``, commit 52cda38
+   * - startup
+     - oscillating
+     - met
+     - met
+     - met
+     -
+     - transistors, core extracted
+     - CI run of commit b2d7d7e (V-to-I before the linearity mend)
+   * - startup_stretch
+     - at most 200 ns (stretch)
+     - 68.1 to 85.6 over the corners
+     -
+     -
+     - 57 %
+     - transistors, core extracted
+     - CI run of commit b2d7d7e
+   * - function_typical, function
+     - at most 2 %
+     - 0.034
+     - met
+     - met
+     - 98 % at tt
+     - transistors and the logic in Icarus
+     - tt: converter bench, commit 52cda38; all corners met in the CI run of commit b2d7d7e
+   * - sndr
+     - at least 44 dB
+     - 46.38
+     - 48.83
+     - not run
+     - 5.4 %
+     - model
+     - model bench, ``signoff sim``, commit 9631bbe
+   * - sndr_stretch
+     - at least 50 dB (stretch)
+     - 46.38, missed
+     - 48.83, missed
+     - not run
+     - -7.2 %
+     - model
+     - as sndr
+   * - sqnr_gain
+     - at least 4.5 dB
+     - 6.61
+     - 4.62
+     - not run
+     - 2.7 %
+     - model
+     - as sndr
+   * - model_agreement
+     - at most 2 %
+     - 0.048
+     - 0.071
+     - not run
+     - 96 %
+     - model against transistors
+     - as sndr
+   * - logic_bench, logic_reset
+     - 0 failures, 0 unknowns
+     - 0, 0
+     -
+     -
+     -
+     - RTL and model in Icarus
+     - ``signoff sim``, commit 1bc122d
+   * - setup_slack, hold_slack, route
+     - at least 0 ns, at least 0 ns, 0 violations
+     - 0.044 ns, 0.127 ns, 0
+     -
+     -
+     -
+     - routed logic, slow and fast Liberty, 5 % derate
+     - flow bench, ``signoff sim``, commit 98a09dd
+   * - min_pulse (own)
+     - at least 2.5 ns
+     - 4.89
+     - 5.09
+     - 5.29
+     - 96 %
+     - transistors, core extracted
+     - A
+   * - min_pulse_high_supply (own)
+     - at least 2.5 ns at ss_cold, 1.89 V
+     -
+     - 5.53
+     -
+     - 121 %
+     - transistors, core extracted
+     - the tuning deck of ``signoff sim`` run directly in ngspice at ss, -40 C, 1.89 V, circuit of commit 52cda38
+   * - overrange (own)
+     - at most 195 MHz
+     - met
+     - met
+     - met
+     -
+     - transistors, core extracted
+     - CI run of commit b2d7d7e
+   * - core_edge (own, signoff/core.toml)
+     - at most 5 %
+     - 0.86 to 1.14 over the three corners
+     -
+     -
+     - 77 %
+     - extracted core
+     - CI run of commit 6f3569e
+
+The model bench has not run at ff_hot. Power is the one row of the specification that is missed at a corner; it stays open after three recorded attempts (design notes, Power). The crossings are below.
+
+Power
+-----
+
+Power at tt with vin at 1.1 V, the worst of the converter bench's three levels, each part on a supply of its own (converter bench, ``signoff sim signoff/haviq.toml converter --corner tt``, commit 52cda38):
+
+===================================  ========  ========  ========
+Part                                 0.7 V     0.9 V     1.1 V
+===================================  ========  ========  ========
+V-to-I converter and both rings      0.266 mW  0.445 mW  0.670 mW
+level shifters (14)                  0.033 mW  0.082 mW  0.133 mW
+flip-flops (28) with XOR gates (14)  0.568 mW  0.743 mW  0.910 mW
+clock buffer (clkbuf_4)              0.152 mW  0.152 mW  0.151 mW
+total                                1.018 mW  1.422 mW  1.864 mW
+===================================  ========  ========  ========
+
+The mean over the three levels is 1.434 mW. The logic is not in these figures. The clock buffer adds 291 ps of latency from the clk pin to the flip-flops at tt, which the logic's input delay carries (403 ps at ss_cold, 262 ps at ff_hot, ``make sampler-timing``).
+
+Area
+----
+
+====================================  ==========  =====================================================================
+Part                                  Area (um2)  Source
+====================================  ==========  =====================================================================
+core (both rings, interpolation)      3273.5      drawn layout (signoff run signoff/core.toml, core.area_um2)
+logic (haviq_dsp)                     6997        placed and routed by the flow bench (flow.area_um2)
+samplers                              691         estimate: 28 dfxtp_1, 14 xor2_1 and a clkbuf_4 at the kit cells' own areas
+                                                  (20.02, 8.76 and 7.51 um2), no wiring
+level shifters (14)                   350         estimate: about 25 um2 each for 3.4 um2 of gate area, not drawn
+V-to-I converter                      11000       estimate: 7431 um2 of device area (W x L, dominated by the filter capacitors
+                                                  and the long resistors) times 1.5 for spacing, not drawn
+====================================  ==========  =====================================================================
+
+The converter's filter capacitors (about 4400 um2 of MOS and MIM capacitance) set most of the undrawn area.
+
+Start-up
+--------
+
+After en rises with the supply up, both rings oscillate with the slave inside the edge row after the startup bench's settle_ns (rows startup and startup_stretch above). The V-to-I converter's replica, reference and filters are always biased, so enable does not wait for them.
+
+After power-up the replica current reaches the input branch through a 2.4 Mohm and 11.6 pF filter, and the ring current settles within 0.1 % of its final value after 178.9 us at tt, 156.9 us at ss_cold and 177.2 us at ff_hot (vdda ramped from 0 V in 1 us, vin at 0.9 V, the rings stood in by their supply voltage; ``signoff sim datasheet/datasheet.toml powerup`` at each corner, circuit of commit 52cda38). Counts are not valid before then.
+
+Supply sensitivity
+------------------
+
+The divider that sets vref hangs from vdda, while vin does not, so the count follows the supply. At tt and vin = 0.9 V the ring runs 66.9 MHz with vdd at 1.71 V and 58.7 MHz at 1.89 V, about -46 MHz/V, which is 59 % of full scale per volt (the span is 76.7 MHz at both supplies; ``signoff sim datasheet/datasheet.toml tuning --corner tt --at vdd=1.71,1.89``, circuit of commit 52cda38). Linearity at tt is 0.49 % at 1.71 V and 0.38 % at 1.89 V. The specification sets no supply rejection; a supply ripple of 1 mV moves the count by about 0.06 % of full scale.
+
+Crossings
+---------
+
+Each block's shortest bench ran once at the six crossings of process, supply, temperature and passives that no sign-off corner holds (``make crossings``, circuit of commit 52cda38). Misses are listed in signoff/pending with their analysis. The edges bench ran past its time-out at every crossing in that run and has no figure there.
+
+.. include:: crossings.md
+   :literal:
+
+Plots
+-----
+
+.. figure:: tuning.png
+
+   Tuning curve at the three corners on the extracted core. Drawn by ``make plots`` (doc/plots.py) from the sign-off run named in its title.
+
+.. figure:: model_spectrum.png
+
+   The model's count spectrum at its worst corner, -6 dBFS tone near 1 MHz, 16384 samples. Drawn by ``make plots`` from the model bench's record of the same run.
+
+.. figure:: core_layout.png
+
+   The core as drawn (``make core-image``).

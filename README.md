@@ -33,51 +33,24 @@ The four supplies are separate pins so that the converter bench can measure the 
 
 ## Results
 
-The drawn core is now simulated extracted in every bench of both configurations (`signoff/core.toml` holds its DRC, LVS and `core_edge` row, and `signoff/haviq.toml` uses it as a leaf cell), and the V-to-I converter was retuned on it. The figures measured so far on the extracted core, each from the run named beside it:
+`doc/datasheet.rst` holds every row at every corner with its limit, figure, margin, source (transistors with the core extracted, the model, or the routed logic) and the run that made it, together with power by part, area, start-up, supply sensitivity and the crossings. In short:
 
-| Row | Figure | Limit | Value | Corner | Run |
-|---|---|---|---|---|---|
-| span | tuning.span_mhz | at least 70 MHz | 74.7 | ss_cold | `signoff sim signoff/haviq.toml tuning --corner ss_cold`, commit ea414db |
-| span | tuning.span_mhz | at least 70 MHz | 76.6 | tt | tuning bench at tt, commit dee5bda |
-| span | tuning.span_mhz | at least 70 MHz | about 69.9, open | ff_hot | tuning bench at ff_hot, commit dee5bda, periods counted from its data |
-| fmax | tuning.fmax_mhz | at most 195 MHz | 94.5 | ss_cold | as span, commit ea414db |
-| linearity | tuning.linearity_pct | at most 0.5 % | 0.336 | ss_cold | as span, commit ea414db |
-| linearity | tuning.linearity_pct | at most 0.5 % | 0.24 | tt | tuning bench at tt, commit dee5bda |
-| min_pulse (own) | tuning.min_pulse_ns | at least 2.5 ns | 5.21 | ss_cold | as span, commit ea414db |
-| noise | noise.vin_uvrms | at most 40 uV | 34.4, 33.0, 38.6 | tt, ss_cold, ff_hot | noise bench, commit dee5bda |
-| edge | edges.error_pct | at most 5 % | 1.04 | tt | `signoff sim signoff/haviq.toml edges --corner tt`, commit ea414db |
-| core_edge (own) | core_edges.error_pct | at most 5 % | 0.87 to 1.11 | tt, ss_cold, ff_hot | `signoff run signoff/core.toml --only spec`, commit eeeaf7d, V-to-I before its retune |
-| power | converter.power_mw | at most 1.8 mW (tt) | 1.844, open | tt | converter bench at tt, commit dee5bda |
-| function_typical | converter.code_error_pct | at most 2 % | 0.031 | tt | converter bench at tt, commit dee5bda |
-| area | core.area_um2 | | 3273.5 um² | | `signoff run signoff/core.toml`, commit eeeaf7d |
-| sndr | model.sndr_db | at least 44 dB | 46.4, 48.8 | tt, ss_cold | `signoff sim signoff/haviq.toml model --corner ss_cold`, commit a661ca8; at tt the fits and Icarus runs of a661ca8 on the transistor runs of `--corner tt` |
-| sqnr_gain | model.sqnr_gain_db | at least 4.5 dB | 6.61, 4.62 | tt, ss_cold | as sndr |
-| model_agreement | model.agreement_pct | at most 2 % | 0.048, 0.071 | tt, ss_cold | as sndr |
+| Row | Limit | Worst figure | Corner | Run |
+|---|---|---|---|---|
+| span | at least 70 MHz | 71.04 MHz | ff_hot | A |
+| fmax | at most 195 MHz | 101.3 MHz | tt | A |
+| linearity | at most 0.5 % | 0.317 % | tt | A |
+| noise | at most 40 uV | 38.1 uV | ff_hot | A |
+| edge_mismatch | sigma at most 3 % | 0.44 % | tt, 30 samples | A |
+| power | at most 1.8 mW (tt) | 1.864 mW, missed and open | tt | converter bench, commit 52cda38 |
+| function_typical | at most 2 % | 0.034 % | tt | converter bench, commit 52cda38 |
+| sndr | at least 44 dB | 46.38 dB | tt (ss_cold 48.83, ff_hot not run) | model bench, commit 9631bbe |
+| sqnr_gain | at least 4.5 dB | 4.62 dB | ss_cold (tt 6.61) | model bench, commit 9631bbe |
+| model_agreement | at most 2 % | 0.071 % | ss_cold | model bench, commit 9631bbe |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | logic bench, commit 1bc122d |
+| setup_slack, hold_slack, route | at least 0, at least 0, 0 | 0.044 ns, 0.127 ns, 0 | slow and fast Liberty | flow bench, commit 98a09dd |
 
-The table below is the last whole sign-off run, on the schematic core before it was drawn.
-
-All figures below come from one `signoff run signoff/haviq.toml`, made by `.ci/run` on a clean clone of commit f241dbb on 2026-12-22. Every block is simulated from its schematic netlist, since nothing is drawn yet. The corners are tt (1.8 V, 25 C), ss_cold (ss, 1.71 V, -40 C, res and cap high) and ff_hot (ff, 1.89 V, 125 C, res and cap low).
-
-| Row | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Status |
-|---|---|---|---|---|---|---|---|
-| span | tuning.span_mhz | at least 70 MHz | 88.7 | 86.7 | 81.8 | schematic | met |
-| fmax | tuning.fmax_mhz | at most 195 MHz | 124.6 | 117.7 | 115.4 | schematic | met |
-| linearity | tuning.linearity_pct | at most 0.5 % | 0.326 | 0.444 | 0.388 | schematic | met |
-| noise | noise.vin_uvrms | at most 40 uV | 34.4 | 34.5 | 36.9 | schematic | met |
-| edge | edges.error_pct | at most 5 % | 0.42 | 0.47 | 0.32 | schematic | met |
-| edge_mismatch | mismatch.error_pct, sigma of 30 samples | at most 3 % | 0.44 | | | schematic | met |
-| power | converter.power_mw | at most 1.8 mW (tt) | 1.99 | | | schematic | missed, open |
-| startup | startup.oscillating | 1 | 1 | 1 | 1 | schematic | met |
-| startup_stretch | startup.settle_ns | at most 200 ns (stretch) | 50.2 | 59.1 | 52.9 | schematic | met |
-| function_typical | converter.code_error_pct | at most 2 % (tt) | 0.018 | | | schematic | met |
-| function | converter.code_error_pct | at most 2 % | 0.018 | 0.037 | 0.023 | schematic | met |
-| overrange (own) | overrange.fmax_mhz, vin at 1.3 V and at vdda | at most 195 MHz | 153.3 | 142.5 | 131.5 | schematic | met |
-| min_pulse (own) | tuning.min_pulse_ns | at least 2.5 ns | 3.96 | 4.16 | 4.30 | schematic | met |
-| min_pulse_high_supply (own) | tuning.min_pulse_ns at 1.89 V | at least 2.5 ns (ss_cold) | | 4.39 | | schematic | met |
-| sndr, sndr_stretch, sqnr_gain, model_agreement | model.* | see the specification | | | | | open, the model is not built |
-| logic_bench, logic_reset, setup_slack, hold_slack, route | logic.*, flow.* | see the specification | | | | | open, the logic bench and flow are not built |
-
-The verdict of that run is SIGNOFF OPEN: every row that fails stands in `signoff/pending` with its reason.
+Run A is the sign-off run that `.ci/run` started on a clean clone of commit 181c4e5, read from its run folders before it ended; its verdict is not known. Edge, startup, overrange and function at every corner were met in the CI run of commit b2d7d7e, whose circuit differed only in the V-to-I converter's vref, knee tail and mirror ratio. Open items, each with its best figure and reason, are in `signoff/pending`.
 
 ## Commands
 
@@ -121,19 +94,7 @@ The project needs the tool `signoff`, the machine's sign-off command, which judg
 
 ## Bench CPU time
 
-Each figure is the wall time of one single-threaded ngspice run at tt in the sign-off run above, where eight runs shared the eight cores. The whole sign-off run took 40 minutes of wall time.
-
-| Bench | Time at tt | Budget in the plan |
-|---|---|---|
-| tuning | 8.9 min | 4 min |
-| edges | 14.2 min | 2 min |
-| noise | 2.3 min | 10 s |
-| startup | 7.3 min | 1 min |
-| converter | 18.9 min | 6 min |
-| mismatch, one sample | 2.5 min (median of 30, 1.9 to 3.0 min) | 40 s |
-| overrange | 2.9 min | none |
-
-Every bench is over its budget, and this is listed in `signoff/pending` (`bench_time`). Every bench carries the two rings and the fourteen level shifters with their flip-flops as transistors, and the noise bench runs a transient of the rings before its three noise analyses. The converter bench took 14.5 minutes of CPU at tt when run alone with `signoff sim`.
+The CI run of commit b2d7d7e took 54 minutes on 8 cores: 2552 s for the sign-off of `signoff/haviq.toml` and 506 s for `signoff/core.toml`, one after the other. The two configurations now run side by side. The model bench (below) and the flow bench came after that run, and the clean-clone run of commit 181c4e5 was still running after 45 minutes, with each edges run at 41 minutes while sharing the cores with the model bench's four runs a corner. CI is therefore over its 45-minute aim; this is listed in `signoff/pending` (`bench_time`), and the model fault stays out of CI for the same reason (`fault_model_figure`). Figures of single runs at tt alone with `signoff sim`: converter about 15 CPU minutes, tuning about 13 minutes, flow about 6 minutes, logic 11 s.
 
 ## Model bench
 
