@@ -58,7 +58,7 @@ Run A is the sign-off run that `.ci/run` started on a clean clone of commit 181c
 |---|---|
 | `make layout` | draws the core with Magic (`layout/core.tcl`) into `build/layout/core.gds` |
 | `make signoff` | builds the netlists, the layout and the co-simulation, then runs every configuration in `signoff/` whole |
-| `make test` | builds everything, runs the unit tests (`make unit`), prints `signoff/pending` and runs every configuration in `signoff/` whole (`signoff/core.toml`, then `signoff/haviq.toml`) |
+| `make test` | builds everything, runs the unit tests (`make unit`), prints `signoff/pending` and runs every configuration in `signoff/` whole, side by side, then prints their logs in turn (`signoff/core.toml`, then `signoff/haviq.toml`) |
 | `make crossings` | runs the tuning, edges, noise, startup and overrange benches at the six crossings of `crossings/crossings.toml` and writes their table into `doc/crossings.md`, misses included; not part of CI |
 | `make core-image` | draws `doc/core_layout.png` from the built GDS |
 | `make flow` | takes `haviq_dsp` through OpenROAD-flow-scripts on sky130hd into `build/flow` and prints its slacks, violations and area, as the sign-off bench `flow` does |
