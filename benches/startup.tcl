@@ -23,12 +23,7 @@ measure::main {
 
     set master [measure::stage_crossings $table dm 7]
     set slave [measure::stage_crossings $table ds 7]
-    set master_rising {}
-    foreach crossing [measure::within [dict get $master 0] $enable $stop] {
-        if {[lindex $crossing 1] == 1} {
-            lappend master_rising [lindex $crossing 0]
-        }
-    }
+    set master_rising [measure::rising [dict get $master 0] $enable $stop]
 
     if {[llength $master_rising] < 6} {
         # a ring that never starts is a measured failure, not a broken measurement

@@ -103,14 +103,20 @@ proc measure::within {crossings from to} {
     return $result
 }
 
-# mean frequency from the rising crossings inside a window
-proc measure::frequency {crossings from to} {
+# times of the rising crossings inside a window
+proc measure::rising {crossings from to} {
     set rising {}
     foreach crossing [measure::within $crossings $from $to] {
         if {[lindex $crossing 1] == 1} {
             lappend rising [lindex $crossing 0]
         }
     }
+    return $rising
+}
+
+# mean frequency from the rising crossings inside a window
+proc measure::frequency {crossings from to} {
+    set rising [measure::rising $crossings $from $to]
     if {[llength $rising] < 3} {
         error "measure: only [llength $rising] rising crossings between $from and $to s, too few for a frequency"
     }

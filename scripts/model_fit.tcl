@@ -171,12 +171,7 @@ proc fit::edges {master phases from to} {
     if {[llength $phases] != 14} {
         error "fit: 14 level shifter outputs expected, [llength $phases] given"
     }
-    set rising {}
-    foreach crossing [measure::within $master $from $to] {
-        if {[lindex $crossing 1] == 1} {
-            lappend rising [lindex $crossing 0]
-        }
-    }
+    set rising [measure::rising $master $from $to]
     if {[llength $rising] < 3} {
         error "fit: only [llength $rising] master rising crossings inside the window"
     }
