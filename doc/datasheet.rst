@@ -106,20 +106,20 @@ The figures below come from the runs named in the last column. Run A is the sign
      - converter bench, ``signoff sim``, commit 52cda38
    * - startup
      - oscillating
-     - met
-     - met
-     - met
+     - 1
+     - 1
+     - 1
      -
      - transistors, core extracted
-     - CI run of commit b2d7d7e (V-to-I before the linearity mend)
+     - A
    * - startup_stretch
      - at most 200 ns (stretch)
-     - 68.1 to 85.6 over the corners
-     -
-     -
-     - 57 %
+     - 73.5
+     - 80.5
+     - 59.0
+     - 60 %
      - transistors, core extracted
-     - CI run of commit b2d7d7e
+     - A
    * - function_typical, function
      - at most 2 %
      - 0.034
@@ -248,7 +248,7 @@ The converter's filter capacitors (about 4400 um2 of MOS and MIM capacitance) se
 Start-up
 --------
 
-After en rises with the supply up, both rings oscillate with the slave inside the edge row after the startup bench's settle_ns (rows startup and startup_stretch above). The V-to-I converter's replica, reference and filters are always biased, so enable does not wait for them.
+After en rises with the supply up, both rings oscillate with the slave inside the edge row within 73.5 ns at tt, 80.5 ns at ss_cold and 59.0 ns at ff_hot (startup bench, run A). The V-to-I converter's replica, reference and filters are always biased, so enable does not wait for them.
 
 After power-up the replica current reaches the input branch through a 2.4 Mohm and 11.6 pF filter, and the ring current settles within 0.1 % of its final value after 178.9 us at tt, 156.9 us at ss_cold and 177.2 us at ff_hot (vdda ramped from 0 V in 1 us, vin at 0.9 V, the rings stood in by their supply voltage; ``signoff sim datasheet/datasheet.toml powerup`` at each corner, circuit of commit 52cda38). Counts are not valid before then.
 

@@ -42,6 +42,7 @@ The four supplies are separate pins so that the converter bench can measure the 
 | linearity | at most 0.5 % | 0.317 % | tt | A |
 | noise | at most 40 uV | 38.1 uV | ff_hot | A |
 | edge_mismatch | sigma at most 3 % | 0.44 % | tt, 30 samples | A |
+| startup, startup_stretch | oscillating, at most 200 ns (stretch) | 1, 80.5 ns | ss_cold | A |
 | power | at most 1.8 mW (tt) | 1.864 mW, missed and open | tt | converter bench, commit 52cda38 |
 | function_typical | at most 2 % | 0.034 % | tt | converter bench, commit 52cda38 |
 | sndr | at least 44 dB | 46.38 dB | tt (ss_cold 48.83, ff_hot not run) | model bench, commit 9631bbe |
@@ -50,7 +51,7 @@ The four supplies are separate pins so that the converter bench can measure the 
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | logic bench, commit 1bc122d |
 | setup_slack, hold_slack, route | at least 0, at least 0, 0 | 0.044 ns, 0.127 ns, 0 | slow and fast Liberty | flow bench, commit 98a09dd |
 
-Run A is the sign-off run that `.ci/run` started on a clean clone of commit 181c4e5, read from its run folders before it ended; its verdict is not known. Edge, startup, overrange and function at every corner were met in the CI run of commit b2d7d7e, whose circuit differed only in the V-to-I converter's vref, knee tail and mirror ratio. Open items, each with its best figure and reason, are in `signoff/pending`.
+Run A is the sign-off run that `.ci/run` started on a clean clone of commit 181c4e5, read from its run folders before it ended; its verdict is not known. Edge, overrange and function at every corner were met in the CI run of commit b2d7d7e, whose circuit differed only in the V-to-I converter's vref, knee tail and mirror ratio. Open items, each with its best figure and reason, are in `signoff/pending`.
 
 ## Commands
 
