@@ -274,7 +274,7 @@ Plots
 
 .. figure:: model_spectrum.png
 
-   The model's count spectrum at its worst corner, -6 dBFS tone near 1 MHz, 16384 samples. Drawn by ``make plots`` from the model bench's record of the same run.
+   The model's count spectrum, -6 dBFS tone near 1 MHz, 16384 samples, at the worst corner among the model runs of the folder it was drawn from; its title names the corner and the run. Drawn by doc/plots.py from the model bench's record (``make plots`` takes it from a whole sign-off run).
 
 .. figure:: core_layout.png
 
