@@ -95,7 +95,7 @@ The project needs the tool `signoff`, the machine's sign-off command, which judg
 
 ## Bench CPU time
 
-The CI run of commit b2d7d7e took 54 minutes on 8 cores: 2552 s for the sign-off of `signoff/haviq.toml` and 506 s for `signoff/core.toml`, one after the other. The two configurations now run side by side. The model bench (below) and the flow bench came after that run, and the clean-clone run of commit 181c4e5 was still running after 45 minutes, with each edges run at 41 minutes while sharing the cores with the model bench's four runs a corner. CI is therefore over its 45-minute aim; this is listed in `signoff/pending` (`bench_time`), and the model fault stays out of CI for the same reason (`fault_model_figure`). Figures of single runs at tt alone with `signoff sim`: converter about 15 CPU minutes, tuning about 13 minutes, flow about 6 minutes, logic 11 s.
+The CI run of commit b2d7d7e took 54 minutes on 8 cores: 2552 s for the sign-off of `signoff/haviq.toml` and 506 s for `signoff/core.toml`, one after the other. The two configurations now run side by side. The model bench (below) and the flow bench came after that run, and the clean-clone run of commit 181c4e5 was still running after 66 minutes; there each edges run passed its 45-minute time-out while sharing the cores with the model bench's four runs a corner and with other work, so the edges time-out is now 90 minutes. CI is therefore over its 45-minute aim; this is listed in `signoff/pending` (`bench_time`), and the model fault stays out of CI for the same reason (`fault_model_figure`). Figures of single runs at tt alone with `signoff sim`: converter about 15 CPU minutes, tuning about 13 minutes, flow about 6 minutes, logic 11 s.
 
 ## Model bench
 
