@@ -117,7 +117,7 @@ proc check_run {log output} {
 
 proc capture_deck {header netlist flops first step} {
     set lines [list "* haviq capture: data edges across the clock edge at $flops flip-flops" \
-        ".include $header" ".include $netlist" "" \
+        ".option klu" ".include $header" ".include $netlist" "" \
         "vddd vddd 0 {vdd}" \
         "* clock through 50 ohm, 100 ps edges, rising at 0.65, 3.15 and 5.65 ns" \
         "vclk clock_source 0 pulse(0 {vdd} 0.6n 100p 100p 1.15n 2.5n)" \

@@ -17,9 +17,7 @@ xrun vdda 0 vin_run ibias_run en_run hold_run vring_m vring_s vtoi
 xcore vring_m vring_s 0 hold_run
 + xm0 xm1 xm2 xm3 xm4 xm5 xm6 ym0 ym1 ym2 ym3 ym4 ym5 ym6
 + xs0 xs1 xs2 xs3 xs4 xs5 xs6 ys0 ys1 ys2 ys3 ys4 ys5 ys6 core
-* the flip-flops' clock pins are grounded, because a floating clock net leaves the matrix
-* singular and sends every operating point to ngspice's transient fallback
-xloads vdda 0 0 xm0 xm1 xm2 xm3 xm4 xm5 xm6 ym0 ym1 ym2 ym3 ym4 ym5 ym6
+xloads vdda 0 xm0 xm1 xm2 xm3 xm4 xm5 xm6 ym0 ym1 ym2 ym3 ym4 ym5 ym6
 + xs0 xs1 xs2 xs3 xs4 xs5 xs6 ys0 ys1 ys2 ys3 ys4 ys5 ys6
 + lm0 lm1 lm2 lm3 lm4 lm5 lm6 ls0 ls1 ls2 ls3 ls4 ls5 ls6 ring_loads
 

@@ -1,4 +1,6 @@
-* haviq startup: both rings from enable at vin = 0.7 V over 700 ns
+* haviq startup: both rings from enable at vin = 0.7 V, for 600 ns after it
+* KLU solves this circuit's matrix about 1.4 times faster than ngspice's own solver
+.option klu
 .include ../build/netlist/vtoi.spice
 .include ../build/netlist/lvlshift.spice
 .include ../build/netlist/core.spice
@@ -16,16 +18,11 @@ vddd vddd 0 {vdd}
 ibias vdda ibias 10u
 rbias vdda ibias 10meg
 
-* clock through 50 ohm, 80 ps from 10 % to 90 %; the rounded edges of this source set
-* no breakpoints, at each of which ngspice would cut its step tenfold
-bclk clock_source 0 v = {vdd} * (0.5 + 0.5 * tanh(10.9 * sin(2 * pi * 400e6 * (time - 0.65n))))
-rclk clock_source clk 50
-
 * enable through 1 kohm after the operating point
 ven enable_source 0 pwl(0 0 20n 0 20.1n {vdd})
 ren enable_source en 1k
 
-* converter, rings, their wires, and the level shifters with their first flip-flops
+* converter, rings, their wires, and the level shifters into their flip-flops' data pins
 xvtoi vdda 0 vin ibias en hold vring_m vring_s vtoi
 xcore vring_m vring_s 0 hold
 + xm0 xm1 xm2 xm3 xm4 xm5 xm6 ym0 ym1 ym2 ym3 ym4 ym5 ym6
@@ -33,7 +30,7 @@ xcore vring_m vring_s 0 hold
 xwires 0 vring_m vring_s
 + xm0 xm1 xm2 xm3 xm4 xm5 xm6 ym0 ym1 ym2 ym3 ym4 ym5 ym6
 + xs0 xs1 xs2 xs3 xs4 xs5 xs6 ys0 ys1 ys2 ys3 ys4 ys5 ys6 ring_wires
-xloads vddd 0 clk
+xloads vddd 0
 + xm0 xm1 xm2 xm3 xm4 xm5 xm6 ym0 ym1 ym2 ym3 ym4 ym5 ym6
 + xs0 xs1 xs2 xs3 xs4 xs5 xs6 ys0 ys1 ys2 ys3 ys4 ys5 ys6
 + lm0 lm1 lm2 lm3 lm4 lm5 lm6 ls0 ls1 ls2 ls3 ls4 ls5 ls6 ring_loads
@@ -45,14 +42,10 @@ set wr_singlescale
 set wr_vecnames
 save v(enable_source) v(vring_m) v(vring_s) v(xm0) v(ym0) v(xs0) v(ys0) v(xm1) v(ym1) v(xs1) v(ys1) v(xm2) v(ym2) v(xs2) v(ys2) v(xm3) v(ym3) v(xs3) v(ys3) v(xm4) v(ym4) v(xs4) v(ys4) v(xm5) v(ym5) v(xs5) v(ys5) v(xm6) v(ym6) v(xs6) v(ys6)
 
-* a 200 ps step cap holds over the first 300 ns after enable, where the rings start and
-* settle, and nostepsizelimit then caps the step at a fiftieth of the run, which still
-* resolves the period to the 0.5 % that the frequency check needs; ngspice reads the
-* setting again at the resume
-stop when time = 320n
-tran 200p 720n
-set nostepsizelimit
-resume
+* a 200 ps step cap over the whole run: the check compares each period with the last
+* 200 ns to 0.5 %, and a coarser step after settling moved single periods by 0.5 %
+* (design notes, bench time); the last two 200 ns windows follow the settling
+tran 200p 620n
 
 let en = v(enable_source)
 let vrm = v(vring_m)

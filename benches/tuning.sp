@@ -1,4 +1,6 @@
 * haviq tuning: ring frequency against input at nine DC levels
+* KLU solves this circuit's matrix about 1.4 times faster than ngspice's own solver
+.option klu
 .include ../build/netlist/vtoi.spice
 .include ../build/netlist/lvlshift.spice
 .include ../build/netlist/core.spice
@@ -19,16 +21,11 @@ vddd vddd 0 {vdd}
 ibias vdda ibias 10u
 rbias vdda ibias 10meg
 
-* clock through 50 ohm, 80 ps from 10 % to 90 %; the rounded edges of this source set
-* no breakpoints, at each of which ngspice would cut its step tenfold
-bclk clock_source 0 v = {vdd} * (0.5 + 0.5 * tanh(10.9 * sin(2 * pi * 400e6 * (time - 0.65n))))
-rclk clock_source clk 50
-
 * enable through 1 kohm after the operating point
 ven enable_source 0 pwl(0 0 10n 0 10.1n {vdd})
 ren enable_source en 1k
 
-* converter, rings, their wires, and the level shifters with their first flip-flops
+* converter, rings, their wires, and the level shifters into their flip-flops' data pins
 xvtoi vdda 0 vin ibias en hold vring_m vring_s vtoi
 xcore vring_m vring_s 0 hold
 + xm0 xm1 xm2 xm3 xm4 xm5 xm6 ym0 ym1 ym2 ym3 ym4 ym5 ym6
@@ -36,7 +33,7 @@ xcore vring_m vring_s 0 hold
 xwires 0 vring_m vring_s
 + xm0 xm1 xm2 xm3 xm4 xm5 xm6 ym0 ym1 ym2 ym3 ym4 ym5 ym6
 + xs0 xs1 xs2 xs3 xs4 xs5 xs6 ys0 ys1 ys2 ys3 ys4 ys5 ys6 ring_wires
-xloads vddd 0 clk
+xloads vddd 0
 + xm0 xm1 xm2 xm3 xm4 xm5 xm6 ym0 ym1 ym2 ym3 ym4 ym5 ym6
 + xs0 xs1 xs2 xs3 xs4 xs5 xs6 ys0 ys1 ys2 ys3 ys4 ys5 ys6
 + lm0 lm1 lm2 lm3 lm4 lm5 lm6 ls0 ls1 ls2 ls3 ls4 ls5 ls6 ring_loads
@@ -49,11 +46,13 @@ set wr_vecnames
 save v(vin_source) v(xm0) v(ym0) xvtoi:iring_m#branch
 + v(lm0) v(ls0) v(lm1) v(ls1) v(lm2) v(ls2) v(lm3) v(ls3) v(lm4) v(ls4) v(lm5) v(ls5) v(lm6) v(ls6)
 
-* the 100 ps step cap holds from 5 ns before each window to its end; with nostepsizelimit
+* the 100 ps step cap holds from 40 ns before the first window, since the level shifters
+* can leave the rings' start-up under coarse steps with one short glitch (design notes,
+* bench time), and from 5 ns before each other window to its end; with nostepsizelimit
 * set, ngspice caps the step at a fiftieth of the run instead, and it reads the setting
 * again at every resume
 set nostepsizelimit
-stop when time = 135n
+stop when time = 100n
 stop when time = 400n
 stop when time = 430n
 stop when time = 585n

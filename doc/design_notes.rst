@@ -112,6 +112,33 @@ Benches longer than their figures need
 
    The rings of the drawn core run slower, so the tuning and edges windows were lengthened again afterwards (commit 6f3569e): every tuning window holds three periods of the slowest ring in CI (13.1 MHz at 0.7 V at ss, -40 C, 1.89 V), and every edges window four periods of a ring 20 % slower than at tt.
 
+Flip-flops and solver in the ring benches
+   A clean-clone CI run of commit 0d24bec did not finish within its 120 minutes. Every ring bench carried the 28 clocked first flip-flops behind the level shifters, and they took about 70 % of a run: one mismatch sample's first 115 ns took 70 s of CPU with them, 21 s with each flip-flop replaced by its data pin, and 3 s without the shifters either (ngspice's own resource counts, KLU). The edges bench took 45 minutes at tt. The ring benches (tuning, edges, startup, mismatch, overrange, noise and the core's edge bench) now load each shifter with the flip-flop's data pin, 1.7 fF from the kit's Liberty, plus its 1 fF of wire; the clocked flip-flops stay in the converter bench and in the model bench's capture run. The transient decks also use KLU, about 1.4 times faster here than ngspice's default solver; the noise deck keeps the default, since KLU breaks .noise.
+
+   Three windows then had to move, since the coarse steps before them left traces that the flip-flops' load had hidden. The startup bench's coarse step after 320 ns moved single periods by up to 0.5 % and failed its own check (oscillating = 0 at tt); it now caps the step at 200 ps throughout and ends 600 ns after enable. In the tuning bench one shifter gave a 2.9 ns glitch 7 ns into the first window, after start-up under coarse steps; the 100 ps cap now starts 40 ns before that window, and the glitch is gone (min_pulse 4.90 ns). In the edges bench the first sampled edge of the 0.7 V window read -9.3 % of the spacing; that window now opens at 140 ns, 50 ns into the fine step. The mismatch window is 25 ns (three periods at 125 MHz) instead of 50 ns.
+
+   Figures at tt, ``signoff sim signoff/haviq.toml BENCH --corner tt`` (mismatch with ``--samples 0``, the nominal sample), before on commit 0d24bec and after on the commit that carries this note; run times are wall times with seven to eleven ngspice runs sharing the eight cores:
+
+   ==========================  ========  =======  ===========  ==========
+   Figure at tt                Before    After    Time before  Time after
+   ==========================  ========  =======  ===========  ==========
+   tuning.span_mhz             77.247    77.242   1180 s       437 s
+   tuning.fmax_mhz             101.33    101.32
+   tuning.linearity_pct        0.3173    0.3174
+   tuning.min_pulse_ns         4.894     4.901
+   min_pulse at 1.89 V         5.133     5.135
+   edges.error_pct             1.0553    1.0547   2689 s       924 s
+   edges.sampled_error_pct     3.43      2.84
+   noise.vin_uvrms             34.031    34.031   249 s        108 s
+   startup.settle_ns           73.49     74.01    517 s        116 s
+   overrange.fmax_mhz          137.52    137.50   338 s        106 s
+   mismatch.error_pct          0.147     0.126    254 s        61 s
+   converter.code_error_pct    0.017     0.037    2545 s       1486 s
+   converter.power_mw          1.8635    1.8633
+   ==========================  ========  =======  ===========  ==========
+
+   The tuning times hold two runs (tt, and tt at 1.89 V for the row at ss_cold). Every figure moved by far less than a tenth of its limit. The sampled edge figure, which no row holds, moved by 0.6 % of the spacing with the load; the model's edge errors come from the tuning sweep and so carry the data-pin load too.
+
 Level shifter and samplers
 --------------------------
 
