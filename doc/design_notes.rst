@@ -184,8 +184,8 @@ Model
 SNDR set by the curve
    At tt the model gives 46.4 dB SNDR with the fitted curve, 54.3 dB with the curve replaced by its least-squares line, and 46.4 dB with either the front-end noise or the edge delays switched off (model bench, tt, on the fits of one run). The 0.3 % residual of the tuning curve is therefore the largest error term, as the plan's budget (52 dB for 0.3 %) underestimated: the residual is not a clean second harmonic, and its higher harmonics of a 1 MHz tone stay inside the 5 MHz band.
 
-SQNR gain near its limit at ss_cold
-   The model gives an SQNR gain of 4.62 dB at ss_cold against 4.5 dB, and 6.61 dB at tt. The flip-flops need 156 ps of setup at ss_cold and their capture offsets differ by 90 ps between rising and falling data, which moves the slave edges from the midpoints with alternating sign. The row is met at both corners measured.
+SQNR gain below its limit at ss_cold
+   The model gave an SQNR gain of 4.62 dB at ss_cold against 4.5 dB and 6.61 dB at tt (commit 9631bbe), and this was put down to the flip-flops' capture offsets, which differ by 90 ps between rising and falling data at ss_cold. After the ring benches lost their clocked flip-flops (above), the model bench at ss_cold gave 4.19 dB (ff_hot 5.46 dB), with edge delays that moved by a few picoseconds. The same fitted parameters were then run in Icarus with the tone at eight bins (37 to 67) of the same record length: the gain ran from 3.86 to 5.04 dB, and from 2.66 to 4.68 dB on the parameters of commit 9631bbe. With every edge delay and capture offset set to zero it still ran from 3.9 to 5.4 dB at ss_cold and from 3.0 to 6.6 dB at ff_hot. So neither the shifters nor the flip-flops set the figure: with noise and nonlinearity off, one coherent record's quantisation error is tonal, and the gain moves by about 1 dB from one tone frequency to the next. The row stands unmet at ss_cold (first recorded attempt, signoff/pending); a figure averaged over several records is the next step, and the limit is not eased.
 
 Supply sensitivity
    vref is a tap of a divider on vdda, while vin is not, so the count follows the supply. At tt the ring runs 66.9 MHz at vin = 0.9 V with vdd at 1.71 V and 58.7 MHz at 1.89 V (tuning runs of the datasheet's configuration, commit 52cda38 circuit), about -46 MHz/V or 59 % of the 76.7 MHz span per volt. The specification sets no supply rejection, and a reference from a bandgap would remove most of it.
