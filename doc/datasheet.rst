@@ -35,181 +35,13 @@ The supply runs from 1.71 V to 1.89 V and the temperature from -40 C to 125 C. T
 Rows of the specification
 -------------------------
 
-The figures below come from the runs named in the last column. Run A is the sign-off run that ``.ci/run`` started on a clean clone of commit 181c4e5 (its figures read from its run folders; the run had not ended when this page was written, and its verdict is not known). Its circuit is the one of this page: later commits changed only the logic, the model, the benches' time-outs and documents. Margins are the worst figure's distance to its limit in % of the limit. Where a row has no figure at a corner in these runs, the cell says which earlier run met it.
+Run B is the sign-off run of ``.ci/run`` on a clean clone of commit c914d9d (74 minutes on eight cores; its verdict was SIGNOFF FAIL only because the model fault half_slave_mirror was not caught, which signoff/pending now lists). The table is generated from that run's ``spec/values.csv`` by ``scripts/datasheet_tables.tcl`` (``doc/datasheet_tables.rst``, not edited by hand). Every transistor figure there simulates the drawn core from its extracted layout, with the V-to-I converter, the level shifters and the samplers from their schematics; the model rows come from the model bench's fits at each corner; the logic rows from the flow and logic benches, which run once.
 
-.. list-table::
-   :header-rows: 1
+.. include:: datasheet_tables.rst
 
-   * - Row
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-     - Margin
-     - Source
-     - Run
-   * - span
-     - at least 70 MHz
-     - 77.25
-     - 75.30
-     - 71.04
-     - 1.5 %
-     - transistors, core extracted
-     - A
-   * - fmax
-     - at most 195 MHz
-     - 101.3
-     - 96.8
-     - 94.2
-     - 48 %
-     - transistors, core extracted
-     - A
-   * - linearity
-     - at most 0.5 %
-     - 0.317
-     - 0.161
-     - 0.238
-     - 37 %
-     - transistors, core extracted
-     - A
-   * - noise
-     - at most 40 uV
-     - 34.0
-     - 33.1
-     - 38.1
-     - 4.8 %
-     - .noise on transistors
-     - A
-   * - edge
-     - at most 5 %
-     - 1.04
-     - met
-     - met
-     - 79 % at tt
-     - transistors, core extracted
-     - tt: ``signoff sim``, commit ea414db; all corners met in the CI run of commit b2d7d7e
-   * - edge_mismatch
-     - sigma at most 3 %
-     - 0.44 (30 samples, 125.0 MHz)
-     -
-     -
-     - 85 %
-     - transistors, core extracted
-     - A (sample sigma of the 30 runs' error_pct)
-   * - power
-     - at most 1.8 mW at tt
-     - 1.864, missed
-     -
-     -
-     - -3.6 %
-     - transistors, core extracted
-     - converter bench, ``signoff sim``, commit 52cda38
-   * - startup
-     - oscillating
-     - 1
-     - 1
-     - 1
-     -
-     - transistors, core extracted
-     - A
-   * - startup_stretch
-     - at most 200 ns (stretch)
-     - 73.5
-     - 80.5
-     - 59.0
-     - 60 %
-     - transistors, core extracted
-     - A
-   * - function_typical, function
-     - at most 2 %
-     - 0.034
-     - met
-     - met
-     - 98 % at tt
-     - transistors and the logic in Icarus
-     - tt: converter bench, commit 52cda38; all corners met in the CI run of commit b2d7d7e
-   * - sndr
-     - at least 44 dB
-     - 46.38
-     - 48.83
-     - not run
-     - 5.4 %
-     - model
-     - model bench, ``signoff sim``, commit 9631bbe
-   * - sndr_stretch
-     - at least 50 dB (stretch)
-     - 46.38, missed
-     - 48.83, missed
-     - not run
-     - -7.2 %
-     - model
-     - as sndr
-   * - sqnr_gain
-     - at least 4.5 dB
-     - 6.61
-     - 4.62
-     - not run
-     - 2.7 %
-     - model
-     - as sndr
-   * - model_agreement
-     - at most 2 %
-     - 0.048
-     - 0.071
-     - not run
-     - 96 %
-     - model against transistors
-     - as sndr
-   * - logic_bench, logic_reset
-     - 0 failures, 0 unknowns
-     - 0, 0
-     -
-     -
-     -
-     - RTL and model in Icarus
-     - ``signoff sim``, commit 1bc122d
-   * - setup_slack, hold_slack, route
-     - at least 0 ns, at least 0 ns, 0 violations
-     - 0.044 ns, 0.127 ns, 0
-     -
-     -
-     -
-     - routed logic, slow and fast Liberty, 5 % derate
-     - flow bench, ``signoff sim``, commit 98a09dd
-   * - min_pulse (own)
-     - at least 2.5 ns
-     - 4.89
-     - 5.09
-     - 5.29
-     - 96 %
-     - transistors, core extracted
-     - A
-   * - min_pulse_high_supply (own)
-     - at least 2.5 ns at ss_cold, 1.89 V
-     -
-     - 5.53
-     -
-     - 121 %
-     - transistors, core extracted
-     - the tuning deck of ``signoff sim`` run directly in ngspice at ss, -40 C, 1.89 V, circuit of commit 52cda38
-   * - overrange (own)
-     - at most 195 MHz
-     - met
-     - met
-     - met
-     -
-     - transistors, core extracted
-     - CI run of commit b2d7d7e
-   * - core_edge (own, signoff/core.toml)
-     - at most 5 %
-     - 0.86 to 1.14 over the three corners
-     -
-     -
-     - 77 %
-     - extracted core
-     - CI run of commit 6f3569e
+The drawn core's own row (``signoff/core.toml``, same run B): the interpolated edge on the extracted core with vin at 1.1 V is 1.055 % at tt, 1.157 % at ss_cold and 0.878 % at ff_hot against at most 5 %; DRC (KLayout deck and Magic) and LVS pass, and the layout fault is caught by LVS.
 
-The model bench has not run at ff_hot. Power is the one row of the specification that is missed at a corner; it stays open after three recorded attempts (design notes, Power). The crossings are below.
+Two rows of the specification are missed and listed in signoff/pending: power at tt (1.863 mW against 1.8 mW, open after three recorded attempts; design notes, Power) and the SQNR gain at ss_cold (4.19 dB against 4.5 dB; design notes, SQNR gain below its limit at ss_cold). The crossings are below.
 
 Power
 -----
@@ -248,7 +80,7 @@ The converter's filter capacitors (about 4400 um2 of MOS and MIM capacitance) se
 Start-up
 --------
 
-After en rises with the supply up, both rings oscillate with the slave inside the edge row within 73.5 ns at tt, 80.5 ns at ss_cold and 59.0 ns at ff_hot (startup bench, run A). The V-to-I converter's replica, reference and filters are always biased, so enable does not wait for them.
+After en rises with the supply up, both rings oscillate with the slave inside the edge row within 74.0 ns at tt, 80.5 ns at ss_cold and 58.5 ns at ff_hot (startup bench, run B). The V-to-I converter's replica, reference and filters are always biased, so enable does not wait for them.
 
 After power-up the replica current reaches the input branch through a 2.4 Mohm and 11.6 pF filter, and the ring current settles within 0.1 % of its final value after 178.9 us at tt, 156.9 us at ss_cold and 177.2 us at ff_hot (vdda ramped from 0 V in 1 us, vin at 0.9 V, the rings stood in by their supply voltage; ``signoff sim datasheet/datasheet.toml powerup`` at each corner, circuit of commit 52cda38). Counts are not valid before then.
 

@@ -35,23 +35,27 @@ The four supplies are separate pins so that the converter bench can measure the 
 
 `doc/datasheet.rst` holds every row at every corner with its limit, figure, margin, source (transistors with the core extracted, the model, or the routed logic) and the run that made it, together with power by part, area, start-up, supply sensitivity and the crossings. In short:
 
-| Row | Limit | Worst figure | Corner | Run |
+| Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| span | at least 70 MHz | 71.04 MHz | ff_hot | A |
-| fmax | at most 195 MHz | 101.3 MHz | tt | A |
-| linearity | at most 0.5 % | 0.317 % | tt | A |
-| noise | at most 40 uV | 38.1 uV | ff_hot | A |
-| edge_mismatch | sigma at most 3 % | 0.44 % | tt, 30 samples | A |
-| startup, startup_stretch | oscillating, at most 200 ns (stretch) | 1, 80.5 ns | ss_cold | A |
-| power | at most 1.8 mW (tt) | 1.864 mW, missed and open | tt | converter bench, commit 52cda38 |
-| function_typical | at most 2 % | 0.034 % | tt | converter bench, commit 52cda38 |
-| sndr | at least 44 dB | 46.38 dB | tt (ss_cold 48.83, ff_hot not run) | model bench, commit 9631bbe |
-| sqnr_gain | at least 4.5 dB | 4.62 dB | ss_cold (tt 6.61) | model bench, commit 9631bbe |
-| model_agreement | at most 2 % | 0.071 % | ss_cold | model bench, commit 9631bbe |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | | logic bench, commit 1bc122d |
-| setup_slack, hold_slack, route | at least 0, at least 0, 0 | 0.044 ns, 0.127 ns, 0 | slow and fast Liberty | flow bench, commit 98a09dd |
+| span | at least 70 MHz | 71.04 MHz | ff_hot | transistors, core extracted |
+| fmax | at most 195 MHz | 101.3 MHz | tt | transistors, core extracted |
+| linearity | at most 0.5 % | 0.317 % | tt | transistors, core extracted |
+| noise | at most 40 uV | 38.1 uV | ff_hot | transistors |
+| edge | at most 5 % | 1.156 % | ss_cold | transistors, core extracted |
+| edge_mismatch | sigma at most 3 % | 0.445 % | tt, 30 samples | transistors, core extracted |
+| power | at most 1.8 mW (tt) | 1.863 mW, missed and open | tt | transistors, core extracted |
+| startup, startup_stretch | oscillating, at most 200 ns (stretch) | 1, 80.5 ns | ss_cold | transistors, core extracted |
+| function_typical, function | at most 2 % | 0.037 % | tt | transistors, core extracted, with the logic in d_cosim |
+| sndr | at least 44 dB | 46.58 dB | tt (ss_cold 49.14, ff_hot 47.13) | model |
+| sqnr_gain | at least 4.5 dB | 4.19 dB, missed and open | ss_cold (tt 5.06, ff_hot 5.46) | model |
+| model_agreement | at most 2 % | 0.071 % | ss_cold | model against transistors |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | RTL in Icarus |
+| setup_slack, hold_slack, route | at least 0, at least 0, 0 | 0.044 ns, 0.127 ns, 0 | slow and fast Liberty | routed logic |
+| overrange (own) | at most 195 MHz | 137.5 MHz | tt | transistors, core extracted |
+| min_pulse, min_pulse_high_supply (own) | at least 2.5 ns | 4.90 ns, 5.54 ns at ss_cold and 1.89 V | tt | transistors, core extracted |
+| core_edge (own, `signoff/core.toml`) | at most 5 % | 1.157 % | ss_cold | extracted core alone |
 
-Run A is the sign-off run that `.ci/run` started on a clean clone of commit 181c4e5, read from its run folders before it ended; its verdict is not known. Edge, overrange and function at every corner were met in the CI run of commit b2d7d7e, whose circuit differed only in the V-to-I converter's vref, knee tail and mirror ratio. Open items, each with its best figure and reason, are in `signoff/pending`.
+Every figure is from run B, the CI run (`.ci/run`) on a clean clone of commit c914d9d, which took 74 minutes on eight cores. Its verdict was SIGNOFF FAIL only because the model fault `half_slave_mirror` was not caught; that fault is now a listed miss in `signoff/pending`, beside a second model fault that the SNDR row catches (see below). `signoff/core.toml` passed in the same run (DRC, LVS, the core's row and its layout fault). Open items, each with its best figure and reason, are in `signoff/pending`.
 
 ## Commands
 
@@ -95,7 +99,24 @@ The project needs the tool `signoff`, the machine's sign-off command, which judg
 
 ## Bench CPU time
 
-The CI run of commit b2d7d7e took 54 minutes on 8 cores: 2552 s for the sign-off of `signoff/haviq.toml` and 506 s for `signoff/core.toml`, one after the other. The two configurations now run side by side. The model bench (below) and the flow bench came after that run, and the clean-clone run of commit 181c4e5 was still running after 66 minutes; there each edges run passed its 45-minute time-out while sharing the cores with the model bench's four runs a corner and with other work, so the edges time-out is now 90 minutes. CI is therefore over its 45-minute aim; this is listed in `signoff/pending` (`bench_time`), and the model fault stays out of CI for the same reason (`fault_model_figure`). Figures of single runs at tt alone with `signoff sim`: converter about 15 CPU minutes, tuning about 13 minutes, flow about 6 minutes, logic 11 s.
+Run B, the CI run of commit c914d9d on a clean clone, took 74 minutes on eight cores: about 4 minutes to build and run the unit tests, then the two configurations side by side. `signoff/core.toml` took 8 minutes. In `signoff/haviq.toml` the benches took 36 minutes and the faults 35 minutes after them; the model fault alone set the second half, since in run B signoff ran that fault's three corners two at a time, about 17 minutes each. The second model fault (`knee_input_on_reference`) came after run B and runs beside the first, so CI now takes longer than run B. CI is over its 45-minute aim; this is listed in `signoff/pending` (`bench_time`).
+
+Wall times of single benches at tt with `signoff sim`, each with seven to eleven ngspice runs sharing the eight cores (design notes, flip-flops and solver in the ring benches):
+
+| Bench | Wall time at tt | Simulated |
+|---|---|---|
+| converter | 25 min | 973 ns, whole converter with 56 flip-flops, 100 ps cap in the three counting windows |
+| edges | 15 min | 556 ns, 10 ps cap from 90 ns on |
+| tuning | 3.6 min | 1304 ns, 100 ps cap in the nine windows |
+| startup | 1.9 min | 620 ns, 200 ps cap |
+| overrange | 1.8 min | 271 ns |
+| noise | 1.8 min | 200 ns transient, then three .noise sweeps |
+| mismatch, one sample | 1.0 min | 145 ns, 50 ps cap in the 25 ns window |
+| model | about 22 min | its converter, tuning, noise and capture runs at once (below) |
+| logic | 15 s | Icarus |
+| flow | 7 min in run B | OpenROAD on all cores |
+
+The mismatch row runs 30 samples, and the tuning bench runs a fourth time at ss_cold and 1.89 V for min_pulse_high_supply.
 
 ## Model bench
 
@@ -111,14 +132,14 @@ The model bench (`benches/model.tcl`, a command bench) takes the parameters of `
 
 The parameter file goes to `model.params` in the run folder. Icarus then runs the model with `benches/model_tb.sv` four times: a -6 dBFS tone at bin 41 of a 16384-count record (about 1.001 MHz) after 1024 clocks, the same tone with noise and nonlinearity off for both rings and for the master alone, and the three DC levels of the converter bench with its timing. `scripts/sndr.tcl` takes the signal bin alone as signal and every other bin up to 5 MHz, DC excluded, as noise and distortion. The agreement is the worst difference of the mean counts over 100 clocks against the converter run, in % of 14 counts. The ring jitter is an estimate, and both the bench and the model say so in their logs.
 
-At tt the SNDR is set by the curve's nonlinearity: the same record gives 54.3 dB with the least-squares line in place of the curve, and 46.4 dB with front-end noise off, so noise, edge delays and the jitter estimate cost little. The SQNR gain at ss_cold (4.62 dB) is close to its 4.5 dB limit.
+At tt the SNDR is set by the curve's nonlinearity: the same record gives 54.3 dB with the least-squares line in place of the curve, and 46.4 dB with front-end noise off, so noise, edge delays and the jitter estimate cost little (commit 9631bbe). The SQNR gain misses its 4.5 dB limit at ss_cold (4.19 dB, commit 57a4397). On the same fitted parameters it runs from 3.86 to 5.04 dB over eight tone bins of the same record length, and from 3.9 to 5.4 dB with every edge delay and capture offset at zero, so one record's tonal quantisation error moves it by about a decibel (design notes; `signoff/pending`).
 
-| Sub-run | Wall time at tt | Wall time at ss_cold |
+| Sub-run | Wall time at ss_cold | Wall time at ff_hot |
 |---|---|---|
-| converter | 31.3 min | 34.1 min |
-| tuning | 15.5 min | 14.1 min |
-| capture | 5.0 min | 4.7 min |
-| noise | 2.7 min | 2.7 min |
+| converter | 21.1 min | 22.7 min |
+| tuning | 5.6 min | 6.7 min |
+| capture | 3.3 min | 3.7 min |
+| noise | 1.9 min | 1.8 min |
 | fits and Icarus | 10 s | 10 s |
 
-These times were taken with about ten ngspice runs of other work on the eight cores. The converter run alone takes about 15 CPU minutes at tt, so the bench's 20-minute budget holds only on a quiet machine.
+These times are from `signoff sim signoff/haviq.toml model` at ss_cold and ff_hot on commit 57a4397, each run started with about ten other ngspice runs on the eight cores. The ring benches' loads no longer hold clocked flip-flops (design notes), so the tuning sweep takes a third of its earlier time; the whole converter, with its 56 flip-flops, sets the bench's wall time.
