@@ -57,6 +57,18 @@ The four supplies are separate pins so that the converter bench can measure the 
 
 Every figure is from run B, the CI run (`.ci/run`) on a clean clone of commit c914d9d, which took 74 minutes on eight cores. Its verdict was SIGNOFF FAIL only because the model fault `half_slave_mirror` was not caught; that fault is now a listed miss in `signoff/pending`, beside a second model fault that the SNDR row catches (see below). `signoff/core.toml` passed in the same run (DRC, LVS, the core's row and its layout fault). Open items, each with its best figure and reason, are in `signoff/pending`.
 
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project; the first lines of each say that it is a deliberate test bug.
+
+| Patch | Slip | Row that must fail | In run B |
+|---|---|---|---|
+| `tests/faults/unfiltered_replica.patch` | the replica's RC filter bypassed | noise | caught |
+| `tests/faults/late_comb.patch` | the second comb one decimated sample late | logic_bench | caught |
+| `tests/faults/uninterleaved_strings.patch` (`signoff/core.toml`) | each slave string bar joins two resistors of one string | LVS | caught |
+| `tests/faults/half_slave_mirror.patch` | the slave ring's mirror output at half width | sqnr_gain | not caught (5.93, 6.40, 7.12 dB); a listed miss in `signoff/pending` |
+| `tests/faults/knee_input_on_reference.patch` | the knee pair's input gate labelled with its reference net | sndr | added after run B; 35.28 dB at tt on a patched copy |
+
 ## Commands
 
 | Command | What it does |
