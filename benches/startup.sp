@@ -44,7 +44,7 @@ save v(enable_source) v(vring_m) v(vring_s) v(xm0) v(ym0) v(xs0) v(ys0) v(xm1) v
 
 * a 200 ps step cap over the whole run: the check compares each period with the last
 * 200 ns to 0.5 %, and a coarser step after settling moved single periods by 0.5 %
-* (design notes, bench time); the last two 200 ns windows follow the settling
+* (design notes, flip-flops and solver in the ring benches); the last two 200 ns windows follow the settling
 tran 200p 620n
 
 let en = v(enable_source)

@@ -113,7 +113,7 @@ Benches longer than their figures need
    The rings of the drawn core run slower, so the tuning and edges windows were lengthened again afterwards (commit 6f3569e): every tuning window holds three periods of the slowest ring in CI (13.1 MHz at 0.7 V at ss, -40 C, 1.89 V), and every edges window four periods of a ring 20 % slower than at tt.
 
 Flip-flops and solver in the ring benches
-   A clean-clone CI run of commit 0d24bec did not finish within its 120 minutes. Every ring bench carried the 28 clocked first flip-flops behind the level shifters, and they took about 70 % of a run: one mismatch sample's first 115 ns took 70 s of CPU with them, 21 s with each flip-flop replaced by its data pin, and 3 s without the shifters either (ngspice's own resource counts, KLU). The edges bench took 45 minutes at tt. The ring benches (tuning, edges, startup, mismatch, overrange, noise and the core's edge bench) now load each shifter with the flip-flop's data pin, 1.7 fF from the kit's Liberty, plus its 1 fF of wire; the clocked flip-flops stay in the converter bench and in the model bench's capture run. The transient decks also use KLU, about 1.4 times faster here than ngspice's default solver; the noise deck keeps the default, since KLU breaks .noise.
+   A clean-clone CI run of commit 0d24bec did not finish within its 120 minutes. Every ring bench carried the 28 clocked first flip-flops behind the level shifters, and they took about 70 % of a run: one mismatch sample's first 115 ns took 70 s of CPU with them, 21 s with each flip-flop replaced by its data pin, and 3 s without the shifters either (ngspice's own resource counts, KLU). The edges bench took 45 minutes at tt. The ring benches (tuning, edges, startup, mismatch, overrange, noise and the core's edge bench) now load each shifter with the flip-flop's data pin, 1.7 fF from the kit's Liberty, plus its 1 fF of wire; the clocked flip-flops stay in the converter bench and in the model bench's capture run. The transient decks also use KLU, about 1.4 times faster here than ngspice's default solver; the noise deck keeps the default, since KLU breaks .noise. The converter bench, which keeps its flip-flops and changed only in its solver, took 1486 s at tt instead of 2545 s, unlike the earlier trial of KLU on that bench (XSPICE time-step tolerance, above).
 
    Three windows then had to move, since the coarse steps before them left traces that the flip-flops' load had hidden. The startup bench's coarse step after 320 ns moved single periods by up to 0.5 % and failed its own check (oscillating = 0 at tt); it now caps the step at 200 ps throughout and ends 600 ns after enable. In the tuning bench one shifter gave a 2.9 ns glitch 7 ns into the first window, after start-up under coarse steps; the 100 ps cap now starts 40 ns before that window, and the glitch is gone (min_pulse 4.90 ns). In the edges bench the first sampled edge of the 0.7 V window read -9.3 % of the spacing; that window now opens at 140 ns, 50 ns into the fine step. The mismatch window is 25 ns (three periods at 125 MHz) instead of 50 ns.
 
