@@ -49,9 +49,8 @@ save v(vin_source) v(xm0) v(ym0) xvtoi:iring_m#branch
 * the 100 ps step cap holds from 40 ns before the first window, since the level shifters
 * can leave the rings' start-up under coarse steps with one short glitch (design notes,
 * flip-flops and solver in the ring benches), and from 5 ns before each other window to
-* its end; with nostepsizelimit
-* set, ngspice caps the step at a fiftieth of the run instead, and it reads the setting
-* again at every resume
+* its end; with nostepsizelimit set, ngspice caps the step at a fiftieth of the run
+* instead, and it reads the setting again at every resume
 set nostepsizelimit
 stop when time = 100n
 stop when time = 400n
