@@ -35,7 +35,7 @@ The supply runs from 1.71 V to 1.89 V and the temperature from -40 C to 125 C. T
 Rows of the specification
 -------------------------
 
-Run B is the sign-off run of ``.ci/run`` on a clean clone of commit c914d9d (74 minutes on eight cores; its verdict was SIGNOFF FAIL only because the model fault half_slave_mirror was not caught, which signoff/pending now lists). The table is generated from that run's ``spec/values.csv`` by ``scripts/datasheet_tables.tcl`` (``doc/datasheet_tables.rst``, not edited by hand). Every transistor figure there simulates the drawn core from its extracted layout, with the V-to-I converter, the level shifters and the samplers from their schematics; the model rows come from the model bench's fits at each corner; the logic rows from the flow and logic benches, which run once.
+Run B is the sign-off run of ``.ci/run`` on a clean clone of commit c914d9d (74 minutes on eight cores; its verdict was SIGNOFF FAIL only because the model fault half_slave_mirror was not caught, which signoff/pending now lists; run C, the CI run of commit 722de37, gave the same figures and ended in SIGNOFF OPEN in 78 minutes). The table is generated from that run's ``spec/values.csv`` by ``scripts/datasheet_tables.tcl`` (``doc/datasheet_tables.rst``, not edited by hand). Every transistor figure there simulates the drawn core from its extracted layout, with the V-to-I converter, the level shifters and the samplers from their schematics; the model rows come from the model bench's fits at each corner; the logic rows from the flow and logic benches, which run once.
 
 .. include:: datasheet_tables.rst
 

@@ -188,7 +188,7 @@ SQNR gain below its limit at ss_cold
    The model gave an SQNR gain of 4.62 dB at ss_cold against 4.5 dB and 6.61 dB at tt (commit 9631bbe), and this was put down to the flip-flops' capture offsets, which differ by 90 ps between rising and falling data at ss_cold. After the ring benches lost their clocked flip-flops (above), the model bench at ss_cold gave 4.19 dB (ff_hot 5.46 dB), with edge delays that moved by a few picoseconds. The same fitted parameters were then run in Icarus with the tone at eight bins (37 to 67) of the same record length: the gain ran from 3.86 to 5.04 dB, and from 2.66 to 4.68 dB on the parameters of commit 9631bbe. With every edge delay and capture offset set to zero it still ran from 3.9 to 5.4 dB at ss_cold and from 3.0 to 6.6 dB at ff_hot. So neither the shifters nor the flip-flops set the figure: with noise and nonlinearity off, one coherent record's quantisation error is tonal, and the gain moves by about 1 dB from one tone frequency to the next. Over these records, at tt (4.16 to 5.70 dB over the same eight bins, run B's parameters) and under both model faults, the SQNR with both rings stayed between 51.0 and 54.7 dB in every run above, while the master alone ran from 41.6 dB to 49.9 dB; the figure follows the tones of the master-alone record more than the slave's edges. The row stands unmet at ss_cold (first recorded attempt, signoff/pending); a figure averaged over several records is the next step, and the limit is not eased.
 
 Model fault not seen by the SQNR gain
-   The planted fault tests/faults/half_slave_mirror.patch (the slave ring's mirror output at half width) had moved the SQNR gain to 3.62 dB at tt in a hand run (commit cc61e46). In run B, the CI run of commit c914d9d, the same fault gave 5.93 dB at tt, 6.40 dB at ss_cold and 7.12 dB at ff_hot, above the fault-free 5.06, 4.19 and 5.46 dB, so spec:sqnr_gain did not catch it. The injected phases pull the starved slave ring along, and the fault mainly lowers the rings' frequencies (mean count at 1.1 V 5.79 against 7.10 at tt); with the record-to-record spread of the SQNR gain (above) that change moves the figure either way. The fault stays in as a listed miss (signoff/pending). A second model fault, tests/faults/knee_input_on_reference.patch (the knee pair's input gate labelled with its reference net), takes the correction out of the tuning curve (linearity 1.96 % at tt in the model bench's sweep) and is aimed at spec:sndr, which the curve sets: on a patched copy of commit c914d9d the model bench at tt gave 35.28 dB SNDR against 44 dB.
+   The planted fault tests/faults/half_slave_mirror.patch (the slave ring's mirror output at half width) had moved the SQNR gain to 3.62 dB at tt in a hand run (commit cc61e46). In run B, the CI run of commit c914d9d, the same fault gave 5.93 dB at tt, 6.40 dB at ss_cold and 7.12 dB at ff_hot, above the fault-free 5.06, 4.19 and 5.46 dB, so spec:sqnr_gain did not catch it. The injected phases pull the starved slave ring along, and the fault mainly lowers the rings' frequencies (mean count at 1.1 V 5.79 against 7.10 at tt); with the record-to-record spread of the SQNR gain (above) that change moves the figure either way. The fault stays in as a listed miss (signoff/pending). A second model fault, tests/faults/knee_input_on_reference.patch (the knee pair's input gate labelled with its reference net), takes the correction out of the tuning curve (linearity 1.96 % at tt in the model bench's sweep) and is aimed at spec:sndr, which the curve sets: on a patched copy of commit c914d9d the model bench at tt gave 35.28 dB SNDR against 44 dB, and in run C (commit 722de37) the fault was caught at 35.28, 37.04 and 36.53 dB at tt, ss_cold and ff_hot.
 
 Supply sensitivity
    vref is a tap of a divider on vdda, while vin is not, so the count follows the supply. At tt the ring runs 66.9 MHz at vin = 0.9 V with vdd at 1.71 V and 58.7 MHz at 1.89 V (tuning runs of the datasheet's configuration, commit 52cda38 circuit), about -46 MHz/V or 59 % of the 76.7 MHz span per volt. The specification sets no supply rejection, and a reference from a bandgap would remove most of it.

@@ -55,19 +55,19 @@ The four supplies are separate pins so that the converter bench can measure the 
 | min_pulse, min_pulse_high_supply (own) | at least 2.5 ns | 4.90 ns, 5.54 ns at ss_cold and 1.89 V | tt | transistors, core extracted |
 | core_edge (own, `signoff/core.toml`) | at most 5 % | 1.157 % | ss_cold | extracted core alone |
 
-Every figure is from run B, the CI run (`.ci/run`) on a clean clone of commit c914d9d, which took 74 minutes on eight cores. Its verdict was SIGNOFF FAIL only because the model fault `half_slave_mirror` was not caught; that fault is now a listed miss in `signoff/pending`, beside a second model fault that the SNDR row catches (see below). `signoff/core.toml` passed in the same run (DRC, LVS, the core's row and its layout fault). Open items, each with its best figure and reason, are in `signoff/pending`.
+Every figure is from run B, the CI run (`.ci/run`) on a clean clone of commit c914d9d, which took 74 minutes on eight cores. Its verdict was SIGNOFF FAIL only because the model fault `half_slave_mirror` was not caught. That fault is now a listed miss in `signoff/pending`, beside a second model fault that the SNDR row catches (see below). Run C, the CI run of commit 722de37, gave every figure of run B again to the printed digit and ended in SIGNOFF OPEN for `signoff/haviq.toml` (open: power, sqnr_gain and the fault `half_slave_mirror`, all in `signoff/pending`) and SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, the core's row and its layout fault), in 78 minutes. Open items, each with its best figure and reason, are in `signoff/pending`.
 
 ## Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project; the first lines of each say that it is a deliberate test bug.
 
-| Patch | Slip | Row that must fail | In run B |
+| Patch | Slip | Row that must fail | Result |
 |---|---|---|---|
 | `tests/faults/unfiltered_replica.patch` | the replica's RC filter bypassed | noise | caught |
 | `tests/faults/late_comb.patch` | the second comb one decimated sample late | logic_bench | caught |
 | `tests/faults/uninterleaved_strings.patch` (`signoff/core.toml`) | each slave string bar joins two resistors of one string | LVS | caught |
 | `tests/faults/half_slave_mirror.patch` | the slave ring's mirror output at half width | sqnr_gain | not caught (5.93, 6.40, 7.12 dB); a listed miss in `signoff/pending` |
-| `tests/faults/knee_input_on_reference.patch` | the knee pair's input gate labelled with its reference net | sndr | added after run B; 35.28 dB at tt on a patched copy |
+| `tests/faults/knee_input_on_reference.patch` | the knee pair's input gate labelled with its reference net | sndr | added after run B; caught in run C (35.28, 37.04, 36.53 dB at tt, ss_cold, ff_hot) |
 
 ## Commands
 
@@ -111,7 +111,7 @@ The project needs the tool `signoff`, the machine's sign-off command, which judg
 
 ## Bench CPU time
 
-Run B, the CI run of commit c914d9d on a clean clone, took 74 minutes on eight cores: about 4 minutes to build and run the unit tests, then the two configurations side by side. `signoff/core.toml` took 8 minutes. In `signoff/haviq.toml` the benches took 36 minutes and the faults 35 minutes after them; the model fault alone set the second half, since in run B signoff ran that fault's three corners two at a time, about 17 minutes each. The second model fault (`knee_input_on_reference`) came after run B and runs beside the first, so CI now takes longer than run B. CI is over its 45-minute aim; this is listed in `signoff/pending` (`bench_time`).
+Run B, the CI run of commit c914d9d on a clean clone, took 74 minutes on eight cores: about 4 minutes to build and run the unit tests, then the two configurations side by side. `signoff/core.toml` took 8 minutes. In `signoff/haviq.toml` the benches took 36 minutes and the faults 35 minutes after them; the model fault alone set the second half, since in run B signoff ran that fault's three corners two at a time, about 17 minutes each. Run C, with the second model fault (`knee_input_on_reference`) running beside the first, took 78 minutes: the benches 34 minutes, the faults 42 minutes, four model bench runs at once and then the two at ff_hot. CI is over its 45-minute aim; this is listed in `signoff/pending` (`bench_time`).
 
 Wall times of single benches at tt with `signoff sim`, each with seven to eleven ngspice runs sharing the eight cores (design notes, flip-flops and solver in the ring benches):
 
