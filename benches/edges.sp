@@ -10,7 +10,7 @@
 * input through the sensing network's 1 kohm: the rings start at 0.7 V, then each
 * level settles 25 ns; the windows (230 ns from 140 ns on, then 83 and 51 ns) hold four
 * periods of a ring 20 % slower than at tt; the first opens 50 ns into the fine step,
-* since a shifter's first edge after the coarse start-up can be 9 % of the spacing late
+* since a shifter's first edge after the coarse start-up can be 9 % of the spacing off
 vin vin_source 0 pwl(0 0.7 370n 0.7 371n 0.9 479n 0.9 480n 1.1 556n 1.1)
 rin vin_source vin 1k
 
