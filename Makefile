@@ -118,6 +118,14 @@ sampler-timing: netlist
 flow:
 	tclsh flow/flow.tcl
 
+# the model's SQNR gain against a shift of each corner's tuning curve, from the model
+# bench's parameters of a whole sign-off run in build/signoff/haviq; not part of CI
+.PHONY: gain-shift
+gain-shift:
+	tclsh scripts/gain_shift.tcl build/signoff/haviq build/gain_shift build/gain_shift.csv
+	test -x build/plots/bin/python || { python3 -m venv build/plots && build/plots/bin/pip install -q matplotlib; }
+	build/plots/bin/python doc/plots.py gain-shift "$(PLOT_RUN)" build/gain_shift.csv doc
+
 # the datasheet's curves from a whole sign-off run in build/signoff/haviq, drawn with
 # matplotlib from a virtual environment in build/; not part of CI
 .PHONY: plots

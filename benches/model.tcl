@@ -6,7 +6,10 @@ source [file join $root scripts sndr.tcl]
 set tuning_start 140e-9
 set tuning_settle 35e-9
 set edge_level 0.9
-set converter_post {converter.dat 150e-9 35e-9 3 2.5e-9 100}
+set converter_levels {0.7 0.9 1.1}
+set converter_cap 145n
+set converter_end 401n
+set converter_post {150e-9 35e-9 1 2.5e-9 100}
 
 # capture sweep: data edges from 250 ps before to 50 ps after the clock edge
 set capture_flops 61
@@ -25,6 +28,13 @@ set fs 400e6
 set record_length 16384
 set tone_bin 41
 set bandwidth 5e6
+
+# The SQNR gain of a noise-free first-order quantiser follows the tones of its
+# quantisation error, which move with the tone's bin by about 1 dB from record to
+# record; it is taken over nine coherent tones from 0.81 to 1.20 MHz, each pair on
+# the same record, as the mean noise of the master alone over the mean noise of
+# both rings (design notes, SQNR gain)
+set gain_bins {33 35 37 39 41 43 45 47 49}
 
 proc say {text} {
     puts stderr "model: $text"
@@ -166,37 +176,55 @@ measure::main {
 
     # decks
     set benches [file join $root benches]
+    set converter_runs {}
     foreach name {converter tuning noise} {
         set text [fit::deck [read_file [file join $benches $name.sp]] $benches $header $netlist $root]
         if {$name eq "noise"} {
             set text [fit::noise_deck $text]
         }
+        if {$name eq "converter"} {
+            # the whole converter, one run for each DC level, side by side
+            foreach level $converter_levels {
+                set tag converter_[string map {. v} [format %.2f $level]]
+                write_file $tag.sp [fit::level_deck $text $level $converter_cap $converter_end $tag.dat]
+                lappend converter_runs $tag
+            }
+            continue
+        }
         write_file $name.sp $text
     }
     write_file capture.sp [capture_deck $header $netlist $capture_flops $capture_first $capture_step]
-    foreach file {converter.dat tuning.dat capture.dat noise_0v70.dat noise_0v90.dat noise_1v10.dat} {
+    foreach file {tuning.dat capture.dat noise_0v70.dat noise_0v90.dat noise_1v10.dat} {
         file delete $file
+    }
+    foreach tag $converter_runs {
+        file delete $tag.dat
     }
 
     # transistor runs, the longest first
     set runs [dict create]
-    foreach name {converter tuning noise capture} {
+    foreach name [list {*}$converter_runs tuning noise capture] {
         start $name [list ngspice -b $name.sp] $name.log
     }
     wait_all
-    check_run converter.log converter.dat
+    foreach tag $converter_runs {
+        check_run $tag.log $tag.dat
+    }
     check_run tuning.log tuning.dat
     set noise_log [check_run noise.log {}]
     check_run capture.log capture.dat
 
-    # transistor counts
+    # transistor counts, one level from each run
     set started [clock milliseconds]
-    if {[catch {exec tclsh [file join $benches converter.tcl] {*}$converter_post 2>@1} output]} {
-        error "model: converter.tcl failed: $output"
+    set converter [dict create]
+    foreach tag $converter_runs {
+        if {[catch {exec tclsh [file join $benches converter.tcl] $tag.dat {*}$converter_post 2>@1} output]} {
+            error "model: converter.tcl failed on $tag.dat: $output"
+        }
+        write_file $tag.post.log $output\n
+        set converter [dict merge $converter [fit::figures $output]]
     }
-    write_file converter.post.log $output\n
-    set converter [fit::figures $output]
-    say [format "converter post script finished in %.0f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+    say [format "converter post scripts finished in %.0f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
 
     # curve and edges
     set table [measure::read_table tuning.dat]
@@ -249,12 +277,19 @@ measure::main {
         error "model: iverilog failed: $output"
     }
     set common [list vvp -n model.vvp +params=model.params +seed=$seed]
-    start tone [list {*}$common +mode=tone +record=tone.txt] tone.log
-    start ideal [list {*}$common +mode=tone +record=ideal.txt +noise=0 +nonlinear=0 +master_only=0] ideal.log
-    start master [list {*}$common +mode=tone +record=master.txt +noise=0 +nonlinear=0 +master_only=1] master.log
+    start tone [list {*}$common +mode=tone +record=tone.txt +bin=$tone_bin] tone.log
     start levels [list {*}$common +mode=levels] levels.log
+    set records {tone}
+    foreach bin $gain_bins {
+        if {[dict size $::runs] >= 8} {
+            wait_all
+        }
+        start ideal_$bin [list {*}$common +mode=tone +record=ideal_$bin.txt +bin=$bin +noise=0 +nonlinear=0 +master_only=0] ideal_$bin.log
+        start master_$bin [list {*}$common +mode=tone +record=master_$bin.txt +bin=$bin +noise=0 +nonlinear=0 +master_only=1] master_$bin.log
+        lappend records ideal_$bin master_$bin
+    }
     wait_all
-    foreach name {tone ideal master} {
+    foreach name $records {
         check_run $name.log $name.txt
     }
     foreach line [split [read_file tone.log] \n] {
@@ -268,12 +303,14 @@ measure::main {
     # figures
     set band [expr {int(floor($bandwidth * $record_length / $fs))}]
     set figures {}
-    foreach name {tone ideal master} {
+    foreach name $records {
         set record [sndr::read_record $name.txt]
         if {[llength $record] != $record_length} {
             error "model: $name.txt holds [llength $record] counts, not $record_length"
         }
-        dict set figures $name [sndr::sndr $record $tone_bin $band]
+        set bin $tone_bin
+        regexp {_(\d+)$} $name -> bin
+        dict set figures $name [sndr::sndr $record $bin $band]
     }
     set differences {}
     foreach level {0v70 0v90 1v10} {
@@ -282,9 +319,17 @@ measure::main {
         say [format "mean count at %s: transistors %.4f, model %.4f" $level $transistors $model]
         lappend differences [expr {100.0 * ($model - $transistors) / 14.0}]
     }
-    say [format "SQNR with both rings %.2f dB, master alone %.2f dB" [dict get $figures ideal] [dict get $figures master]]
+    set both {}
+    set alone {}
+    foreach bin $gain_bins {
+        set a [dict get $figures ideal_$bin]
+        set b [dict get $figures master_$bin]
+        say [format "tone at bin %d: SQNR with both rings %.2f dB, master alone %.2f dB, gain %.2f dB" $bin $a $b [expr {$a - $b}]]
+        lappend both $a
+        lappend alone $b
+    }
     measure::report [list \
         sndr_db [dict get $figures tone] \
-        sqnr_gain_db [expr {[dict get $figures ideal] - [dict get $figures master]}] \
+        sqnr_gain_db [sndr::mean_gain $both $alone] \
         agreement_pct [expr {abs([measure::worst $differences])}]]
 }

@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
-// +mode=tone writes one count a line to +record=FILE; +mode=levels prints the
-// mean count of 100 clocks at each of the converter bench's three DC levels
+// +mode=tone writes one count a line to +record=FILE (tone at bin 41, or at +bin=N);
+// +mode=levels prints the mean count of 100 clocks at each of the converter bench's
+// three DC levels
 module model_tb;
     localparam real PERIOD = 2.5;
     localparam real FIRST_EDGE = 0.65;
@@ -70,6 +71,9 @@ module model_tb;
         real mean;
         if (!$value$plusargs("mode=%s", mode) || (mode != "tone" && mode != "levels"))
             $fatal(1, "model_tb: +mode=tone or +mode=levels is required");
+        // +bin=N moves the tone to bin N of the record, odd so that the tone is coherent
+        if ($value$plusargs("bin=%d", bin) && (bin < 1 || bin >= samples / 2 || bin % 2 == 0))
+            $fatal(1, "model_tb: +bin=%0d is not an odd bin below %0d", bin, samples / 2);
         frequency = bin * 400e6 / samples;
 
         if (mode == "tone") begin

@@ -2,6 +2,7 @@
 
 Run with a Python that has matplotlib (make plots sets one up in build/):
     python doc/plots.py RUN_LABEL SIGNOFF_DIR OUT_DIR [MODEL_LABEL MODEL_DIR]
+    python doc/plots.py gain-shift RUN_LABEL CSV OUT_DIR
 SIGNOFF_DIR is build/signoff/haviq of a whole run; the plots name RUN_LABEL. The
 model's spectrum comes from MODEL_DIR where given (a signoff sim folder of the model
 bench), at the worst corner that holds a model run.
@@ -86,7 +87,41 @@ def spectrum(run, folder, out):
     plt.close()
 
 
+def gain_shift(run, path, out):
+    rows = {}
+    with open(path) as table:
+        for line in table:
+            line = line.strip()
+            if not line or line.startswith("#") or line.startswith("corner,"):
+                continue
+            fields = line.split(",")
+            if len(fields) != 3:
+                raise SystemExit(f"plots: line '{line}' of {path} is not corner,shift,gain")
+            rows.setdefault(fields[0], []).append((float(fields[1]), float(fields[2])))
+    if not rows:
+        raise SystemExit(f"plots: no rows in {path}")
+    plt.figure(figsize=(6, 4), dpi=100)
+    for corner in CORNERS:
+        if corner not in rows:
+            raise SystemExit(f"plots: no {corner} rows in {path}")
+        points = sorted(rows[corner])
+        plt.plot([p[0] for p in points], [p[1] for p in points], marker="o", markersize=3, label=corner)
+    plt.axhline(4.5, color="grey", linestyle="--", linewidth=0.8, label="limit 4.5 dB")
+    plt.axvline(0, color="black", linewidth=0.5)
+    plt.xlabel("shift of the tuning curve (MHz)")
+    plt.ylabel("SQNR gain, nine tones (dB)")
+    plt.title(f"Model SQNR gain against a shift of each corner's curve ({run})", fontsize=8)
+    plt.grid(True, alpha=0.3)
+    plt.legend(fontsize=8)
+    plt.tight_layout()
+    plt.savefig(os.path.join(out, "gain_shift.png"))
+    plt.close()
+
+
 def main():
+    if len(sys.argv) == 5 and sys.argv[1] == "gain-shift":
+        gain_shift(sys.argv[2], sys.argv[3], sys.argv[4])
+        return
     if len(sys.argv) not in (4, 6):
         raise SystemExit("usage: plots.py RUN_LABEL SIGNOFF_DIR OUT_DIR [MODEL_LABEL MODEL_DIR]")
     run, folder, out = sys.argv[1:4]

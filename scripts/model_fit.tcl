@@ -33,6 +33,44 @@ proc fit::deck {text folder header netlist root} {
     return [join $result \n]
 }
 
+# The converter deck cut to one DC level, so that the three levels run side by side:
+# vin holds LEVEL from the start, the transient ends at END (a time in ngspice's
+# notation), the step cap (nostepsizelimit unset) holds from CAP to the end, and the
+# data file is renamed to DATA. The deck's own vin source, tran line, stop and resume
+# lines and wrdata file must each be found, or the cut fails.
+proc fit::level_deck {text level cap end data} {
+    set result {}
+    set found [dict create vin 0 tran 0 wrdata 0]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*vin\s+vin_source\s+0\s} $line]} {
+            lappend result "vin vin_source 0 dc $level"
+            dict incr found vin
+            continue
+        }
+        if {[regexp -nocase {^\s*(stop\s+when|resume\s*$|(un)?set\s+nostepsizelimit\s*$)} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*tran\s+(\S+)\s} $line -> step]} {
+            lappend result "set nostepsizelimit" "stop when time = $cap" "tran $step $end" \
+                "unset nostepsizelimit" "resume"
+            dict incr found tran
+            continue
+        }
+        if {[regexp -nocase {^(\s*wrdata\s+)(\S+)(.*)$} $line -> head file tail]} {
+            lappend result "$head$data$tail"
+            dict incr found wrdata
+            continue
+        }
+        lappend result $line
+    }
+    dict for {what count} $found {
+        if {$count != 1} {
+            error "fit: the converter deck holds $count $what lines, not one"
+        }
+    }
+    return [join $result \n]
+}
+
 # After each noise analysis, the density of that analysis is written to
 # noise_LEVEL.dat; the level is the last vin set by alter.
 proc fit::noise_deck {text} {

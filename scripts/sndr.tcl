@@ -114,6 +114,25 @@ proc sndr::sndr {record signal band} {
     expr {10.0 * log10($tone / $noise)}
 }
 
+# Gain in dB of one quantiser over another from pairs of SQNR figures in dB, each
+# pair taken on the same record: the ratio of the two mean noise-to-signal powers,
+# so that a record with loud quantisation tones weighs by its noise, not by its dB.
+proc sndr::mean_gain {finer coarser} {
+    if {[llength $finer] == 0 || [llength $finer] != [llength $coarser]} {
+        error "sndr: [llength $finer] and [llength $coarser] SQNR figures do not pair up"
+    }
+    set fine 0.0
+    set coarse 0.0
+    foreach a $finer b $coarser {
+        if {![string is double -strict $a] || ![string is double -strict $b]} {
+            error "sndr: SQNR figures '$a' and '$b' are not both numbers"
+        }
+        set fine [expr {$fine + pow(10.0, -$a / 10.0)}]
+        set coarse [expr {$coarse + pow(10.0, -$b / 10.0)}]
+    }
+    expr {10.0 * log10($coarse / $fine)}
+}
+
 # sndr.tcl RECORD SIGNAL_BIN SAMPLE_RATE BANDWIDTH prints sndr_db
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {

@@ -20,6 +20,25 @@ test deck-no-cells {a deck without cells from build/ fails} -body {
     fit::deck "* title\n.include ring_loads.spice" /p/benches /h /n /p
 } -returnCodes error -match glob -result {fit: the deck includes no cell from build/*}
 
+test level-deck {one level from the start, one capped stretch, the data file renamed} -body {
+    fit::level_deck [join {
+        "vin vin_source 0 pwl(0 0.7 401n 0.7 402n 0.9)" "rin vin_source vin 1k" ".control"
+        "set nostepsizelimit" "stop when time = 145n" "stop when time = 401n" "tran 100p 973n"
+        "unset nostepsizelimit" "resume" "set nostepsizelimit" "resume" "let a = 1"
+        "wrdata converter.dat level count" ".endc"} \n] 0.9 145n 401n converter_0v90.dat
+} -result [join {
+    "vin vin_source 0 dc 0.9" "rin vin_source vin 1k" ".control"
+    "set nostepsizelimit" "stop when time = 145n" "tran 100p 401n" "unset nostepsizelimit" "resume"
+    "let a = 1" "wrdata converter_0v90.dat level count" ".endc"} \n]
+
+test level-deck-no-vin {a converter deck without its vin source fails} -body {
+    fit::level_deck "tran 100p 973n\nwrdata converter.dat level" 0.9 145n 401n c.dat
+} -returnCodes error -result {fit: the converter deck holds 0 vin lines, not one}
+
+test level-deck-two-trans {a second tran line fails} -body {
+    fit::level_deck "vin vin_source 0 dc 1\ntran 100p 9n\ntran 100p 9n\nwrdata c.dat x" 0.9 1n 9n d.dat
+} -returnCodes error -result {fit: the converter deck holds 2 tran lines, not one}
+
 test noise-deck {each noise analysis writes its density under its level} -body {
     set text [fit::noise_deck "alter vin dc = 0.7\nnoise v(sum) vin dec 20 10k 5meg\nalter vin dc = 1.1\nnoise v(sum) vin dec 20 10k 5meg"]
     regexp -all -inline {setplot noise\d|wrdata \S+} $text

@@ -94,4 +94,31 @@ test script-garbled {the script exits non-zero on a garbled record} -body {
     set message
 } -match glob -result {sndr: line 3 of * holds '1x'*}
 
+# gain over several records
+test gain-known {6 dB finer on every record is a 6 dB gain} -body {
+    format %.3f [sndr::mean_gain {56 50 53} {50 44 47}]
+} -result 6.000
+
+test gain-weighs-noise {the noisier record sets the mean: 3 dB on a 40 dB record, 9 dB on a 60 dB one} -body {
+    # noise-to-signal powers 1e-4 and 1e-6 (finer) against 2e-4 and 8e-6: 10 log10(2.08e-4 / 1.01e-4)
+    format %.3f [sndr::mean_gain {40 60} [list [expr {40 - 10 * log10(2)}] [expr {60 - 10 * log10(8)}]]]
+} -result 3.137
+
+test gain-order {the coarser quantiser given first turns the sign} -body {
+    # (10^-4.4 + 10^-4.5) / (10^-5 + 10^-5.2) = 7.143e-5 / 1.631e-5, 6.41 dB
+    list [format %.2f [sndr::mean_gain {50 52} {44 45}]] [format %.2f [sndr::mean_gain {44 45} {50 52}]]
+} -result {6.41 -6.41}
+
+test gain-unpaired {figures that do not pair up fail} -body {
+    sndr::mean_gain {50 52} {44}
+} -returnCodes error -result {sndr: 2 and 1 SQNR figures do not pair up}
+
+test gain-empty {no figures fail} -body {
+    sndr::mean_gain {} {}
+} -returnCodes error -result {sndr: 0 and 0 SQNR figures do not pair up}
+
+test gain-garbled {a figure that is not a number fails} -body {
+    sndr::mean_gain {50 5x} {44 45}
+} -returnCodes error -result {sndr: SQNR figures '5x' and '45' are not both numbers}
+
 cleanupTests
