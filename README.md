@@ -81,6 +81,7 @@ Each fault is a patch that signoff applies to a copy of the project; the first l
 | `make flow` | takes `haviq_dsp` through OpenROAD-flow-scripts on sky130hd into `build/flow` and prints its slacks, violations and area, as the sign-off bench `flow` does |
 | `make datasheet-runs` | runs the datasheet's own benches outside CI (`datasheet/datasheet.toml`): power-up settling at the three corners and the tuning curve at tt with vdd at 1.71 V and 1.89 V |
 | `make plots` | draws `doc/tuning.png` and `doc/model_spectrum.png` from the whole sign-off run in `build/signoff/haviq`, with matplotlib from a virtual environment in `build/plots`; not part of CI |
+| `make gain-shift` | runs the model's nine SQNR gain tones with each corner's fitted curve of the whole sign-off run in `build/signoff/haviq` moved by -12 to +12 MHz (`scripts/gain_shift.tcl`, about 35 CPU-minutes of Icarus), writes `build/gain_shift.csv` and draws `doc/gain_shift.png`; not part of CI |
 | `make sampler-timing` | times the samplers on transistors at ss_cold and ff_hot (`flow/sampler_timing.toml`) and writes `flow/sampler_timing.tcl`, the toggle input delay of the logic's SDC; not part of CI, and the generated file is committed |
 
 CI runs `.ci/run`, which installs the Debian packages it uses and calls `make test`.
@@ -102,7 +103,8 @@ The project needs the tool `signoff`, the machine's sign-off command, which judg
 | `scripts/measure.tcl` | measurement procedures shared by the bench scripts |
 | `scripts/crossings_table.tcl` | writes the crossing table from a crossings run |
 | `scripts/model_fit.tcl` | fits of the model's parameters (curve, edge delays, capture offsets, noise density, jitter estimate) and the parameter file |
-| `scripts/sndr.tcl` | SNDR of a coherent tone record |
+| `scripts/sndr.tcl` | SNDR of a coherent tone record, and the mean SQNR gain over several records |
+| `scripts/gain_shift.tcl` | the model's SQNR gain against a shift of each corner's fitted curve (`make gain-shift`) |
 | `scripts/datasheet_tables.tcl` | writes the datasheet's table of rows from a sign-off run's `values.csv` |
 | `datasheet/` | configuration of the datasheet's runs outside CI |
 | `tests/` | unit tests of the measurement scripts and the logic, planted faults, test inputs |
@@ -132,7 +134,7 @@ The mismatch row runs 30 samples, and the tuning bench runs a fourth time at ss_
 
 ## Model bench
 
-The model bench (`benches/model.tcl`, a command bench) takes the parameters of `haviq_model` from transistor runs at the corner that it is given. It writes copies of the converter, tuning and noise decks into its run folder with sign-off's header and netlist in place of the cells from `build/`, adds a deck of 61 flip-flops for the capture offsets, and starts the four ngspice runs at once. ngspice reads sign-off's `.spiceinit` through `SPICE_USERINIT_DIR`, so the tuning copy gives the tuning bench's frequencies exactly (tt, all 9 levels alike to six digits).
+The model bench (`benches/model.tcl`, a command bench) takes the parameters of `haviq_model` from transistor runs at the corner that it is given. It writes copies of the converter, tuning and noise decks into its run folder with sign-off's header and netlist in place of the cells from `build/`, cuts the converter deck into three runs of one DC level each (vin held from the start, 401 ns, the 100 ps cap from 145 ns; `fit::level_deck`), adds a deck of 61 flip-flops for the capture offsets, and starts the six ngspice runs at once. ngspice reads sign-off's `.spiceinit` through `SPICE_USERINIT_DIR`, so the tuning copy gives the tuning bench's frequencies exactly (tt, all 9 levels alike to six digits).
 
 | Parameter | Run | Fit |
 |---|---|---|
@@ -142,9 +144,9 @@ The model bench (`benches/model.tcl`, a command bench) takes the parameters of `
 | noise | noise bench, worst of its three levels | density fitted to white + flicker/f in relative error |
 | jitter | tuning sweep (ring current and frequency at 0.9 V) and noise bench (ring supply at 0.9 V) | white frequency noise from the phase-noise formula of a ring of CMOS inverters (A. A. Abidi, "Phase Noise and Jitter in CMOS Ring Oscillators", IEEE Journal of Solid-State Circuits, 2006), with V_char = (V_ring - 0.4 V) / (2/3) and eta = 1 assumed |
 
-The parameter file goes to `model.params` in the run folder. Icarus then runs the model with `benches/model_tb.sv` four times: a -6 dBFS tone at bin 41 of a 16384-count record (about 1.001 MHz) after 1024 clocks, the same tone with noise and nonlinearity off for both rings and for the master alone, and the three DC levels of the converter bench with its timing. `scripts/sndr.tcl` takes the signal bin alone as signal and every other bin up to 5 MHz, DC excluded, as noise and distortion. The agreement is the worst difference of the mean counts over 100 clocks against the converter run, in % of 14 counts. The ring jitter is an estimate, and both the bench and the model say so in their logs.
+The parameter file goes to `model.params` in the run folder. Icarus then runs the model with `benches/model_tb.sv`: a -6 dBFS tone at bin 41 of a 16384-count record (about 1.001 MHz) after 1024 clocks for the SNDR; nine tones at bins 33 to 49 (0.81 to 1.20 MHz) with noise and nonlinearity off, each for both rings and for the master alone, for the SQNR gain; and the three DC levels of the converter bench with its timing. The SQNR gain is the mean noise of the nine master-alone records over the mean noise of the nine records with both rings (`sndr::mean_gain`), since one noise-free record's tonal quantisation error moves the gain by about a decibel from tone to tone. `scripts/sndr.tcl` takes the signal bin alone as signal and every other bin up to 5 MHz, DC excluded, as noise and distortion. The agreement is the worst difference of the mean counts over 100 clocks against the converter run, in % of 14 counts. The ring jitter is an estimate, and both the bench and the model say so in their logs.
 
-At tt the SNDR is set by the curve's nonlinearity: the same record gives 54.3 dB with the least-squares line in place of the curve, and 46.4 dB with front-end noise off, so noise, edge delays and the jitter estimate cost little (commit 9631bbe). The SQNR gain misses its 4.5 dB limit at ss_cold (4.19 dB, commit 57a4397). On the same fitted parameters it runs from 3.86 to 5.04 dB over eight tone bins of the same record length, and from 3.9 to 5.4 dB with every edge delay and capture offset at zero, so one record's tonal quantisation error moves it by about a decibel (design notes; `signoff/pending`).
+At tt the SNDR is set by the curve's nonlinearity: the same record gives 54.3 dB with the least-squares line in place of the curve, and 46.4 dB with front-end noise off, so noise, edge delays and the jitter estimate cost little (commit 9631bbe). The SQNR gain misses its 4.5 dB limit at ss_cold: 4.19 dB on bin 41 alone (commit 57a4397), 4.08 dB over the nine tones on the same fitted parameters. `make gain-shift` moves each corner's fitted curve by -12 to +12 MHz and shows the gain swinging between about 3.3 and 8.9 dB with the curve's position in counts (`doc/gain_shift.png`, design notes; `signoff/pending`).
 
 | Sub-run | Wall time at ss_cold | Wall time at ff_hot |
 |---|---|---|
