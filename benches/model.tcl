@@ -7,7 +7,9 @@ set tuning_start 140e-9
 set tuning_settle 35e-9
 set edge_level 0.9
 set converter_levels {0.7 0.9 1.1}
-set converter_cap 145n
+# the 100 ps cap from 40 ns before the count, so that no glitch left by the coarse
+# start-up steps lasts into it (design notes, coarse steps between windows)
+set converter_cap 110n
 set converter_end 401n
 set converter_post {150e-9 35e-9 1 2.5e-9 100}
 

@@ -46,62 +46,14 @@ set wr_vecnames
 save v(vin_source) v(xm0) v(ym0) xvtoi:iring_m#branch
 + v(lm0) v(ls0) v(lm1) v(ls1) v(lm2) v(ls2) v(lm3) v(ls3) v(lm4) v(ls4) v(lm5) v(ls5) v(lm6) v(ls6)
 
-* the 100 ps step cap holds from 40 ns before the first window, since the level shifters
-* can leave the rings' start-up under coarse steps with one short glitch (design notes,
-* flip-flops and solver in the ring benches), and from 5 ns before each other window to
-* its end; with nostepsizelimit set, ngspice caps the step at a fiftieth of the run
-* instead, and it reads the setting again at every resume
+* the 100 ps step cap holds from 40 ns before the first window to the end: coarse steps
+* before a window can leave one level shifter with a short glitch that lasts into the
+* window (design notes, flip-flops and solver in the ring benches; coarse steps between
+* windows); with nostepsizelimit set, ngspice caps the step at a fiftieth of the run
+* instead, and it reads the setting again at the resume
 set nostepsizelimit
 stop when time = 100n
-stop when time = 400n
-stop when time = 430n
-stop when time = 585n
-stop when time = 615n
-stop when time = 725n
-stop when time = 755n
-stop when time = 845n
-stop when time = 875n
-stop when time = 952n
-stop when time = 982n
-stop when time = 1049n
-stop when time = 1079n
-stop when time = 1139n
-stop when time = 1169n
-stop when time = 1224n
-stop when time = 1254n
 tran 100p 1304n
-unset nostepsizelimit
-resume
-set nostepsizelimit
-resume
-unset nostepsizelimit
-resume
-set nostepsizelimit
-resume
-unset nostepsizelimit
-resume
-set nostepsizelimit
-resume
-unset nostepsizelimit
-resume
-set nostepsizelimit
-resume
-unset nostepsizelimit
-resume
-set nostepsizelimit
-resume
-unset nostepsizelimit
-resume
-set nostepsizelimit
-resume
-unset nostepsizelimit
-resume
-set nostepsizelimit
-resume
-unset nostepsizelimit
-resume
-set nostepsizelimit
-resume
 unset nostepsizelimit
 resume
 

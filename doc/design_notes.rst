@@ -140,7 +140,10 @@ Flip-flops and solver in the ring benches
    The tuning times hold two runs (tt, and tt at 1.89 V for the row at ss_cold). Every figure moved by far less than a tenth of its limit. The sampled edge figure, which no row holds, moved by 0.6 % of the spacing with the load; the model's edge errors come from the tuning sweep and so carry the data-pin load too.
 
 Model bench held by its converter run
-   In run C (commit 722de37) every model bench run lasted as long as its whole-converter run, about 20 minutes even with the cores free (1229 s at ff_hot under the fault half_slave_mirror, the last run of the faults), since the three DC levels ran one after another over 973 ns. The bench ran nine times in CI (three corners, then three more under each of the two model faults), and those runs set the faults' 42 minutes. The model bench now cuts the converter deck to one level a run (scripts/model_fit.tcl, fit::level_deck): vin holds its level from the start, the run ends at 401 ns, the 100 ps cap holds from 145 ns, and the three runs go side by side with the tuning, noise and capture runs. Each level now counts from 150 ns, as the first level always did, instead of 35 ns after a step. At tt (signoff sim, model bench) the transistors' mean counts came out 1.6834, 4.4000 and 7.0900 as before, and the agreement 0.071 % as before; the bench took 11.2 minutes (converter runs 588 to 674 s) with the crossings' runs sharing the cores, against about 21 minutes before. The three runs simulate 1203 ns against 973 ns, about 1.2 times the CPU of the one run.
+   In run C (commit 722de37) every model bench run lasted as long as its whole-converter run, about 20 minutes even with the cores free (1229 s at ff_hot under the fault half_slave_mirror, the last run of the faults), since the three DC levels ran one after another over 973 ns. The bench ran nine times in CI (three corners, then three more under each of the two model faults), and those runs set the faults' 42 minutes. The model bench now cuts the converter deck to one level a run (scripts/model_fit.tcl, fit::level_deck): vin holds its level from the start, the run ends at 401 ns, the 100 ps cap holds from 145 ns (110 ns since, below), and the three runs go side by side with the tuning, noise and capture runs. Each level now counts from 150 ns, as the first level always did, instead of 35 ns after a step. At tt (signoff sim, model bench) the transistors' mean counts came out 1.6834, 4.4000 and 7.0900 as before, and the agreement 0.071 % as before; the bench took 11.2 minutes (converter runs 588 to 674 s) with the crossings' runs sharing the cores, against about 21 minutes before. The three runs simulate 1203 ns against 973 ns, about 1.2 times the CPU of the one run.
+
+Coarse steps between windows
+   In the crossings run of commit 9286cca the tuning bench gave min_pulse 3.218 ns at ff_hot_reshigh, against 6.297 ns in the previous crossings run. All 766 pulses of the run lay within 0.2 % of half a period but one: at vin = 0.85 V, level shifter output 7 went low 8 ns late and high again 3.2 ns later, at 766 ns, 11 ns after the 100 ps cap had resumed at the end of the 30 ns of uncapped steps that followed the level's step. With the cap held throughout, the same crossing gave 6.301 ns, the same span and linearity, and no such pulse (signoff sim of a copy of the deck at ff_hot_reshigh), so the coarse steps had left the shifter a glitch that lasted into the window. The tuning bench now holds the cap from 100 ns to the end, and the model bench's converter runs from 110 ns, 40 ns before their count. The converter bench keeps its 30 ns uncapped stretches after its two level steps, 6 ns before the windows; at the CI corners its counts agree with 28 f Ts within 0.04 % of 14 counts.
 
 Level shifter and samplers
 --------------------------
@@ -195,6 +198,9 @@ SQNR gain over nine tones (second attempt)
 
 What the centre frequency does to the SQNR gain
    With noise and nonlinearity off the model runs on the least-squares line of the curve, so the gain depends on that line alone. ``make gain-shift`` (scripts/gain_shift.tcl, plot doc/gain_shift.png) moves each corner's fitted line of run C by -12 to +12 MHz in 1 MHz steps and takes the nine-tone gain at each shift: at every corner it swings between about 3.3 and 8.9 dB, with a mean of about 5.5 dB, and about four shifts in five reach 4.5 dB. The unshifted ss_cold line sits in a low stretch from about -6 to +2 MHz; every shift from +3 to +12 MHz gives at least 5.2 dB at all three corners. This is the quantiser, not the circuit: with no noise, a first-order quantiser's error holds tones whose in-band power depends on where the tone's swing lies in counts, and the doubled count moves those tones as much as it shrinks them, so the plan's 6 dB (the gain of a busy, white quantisation error) holds only on average. Scaling the ss_cold line with ideal edges (every delay and capture offset zero) from 0.85 to 1.25 times gave the same picture, 2.8 to 7.3 dB. Raising every curve by 3 MHz or more would meet the row, but costs at least 28 uW at the power row's 9.4 uW per MHz (1.863 mW at tt against 1.8 mW), and the extra floor or V-to-I current adds noise at ff_hot, where the noise is 38.1 uV against 40 uV; it was not made.
+
+SQNR gain, third attempt: the curves raised
+   To move every curve into that window, the floor copies Mfm and Mfs were widened from 2 to 6 um (6 uA into each ring instead of 2 uA). The tuning bench gave curves 4.4 to 5.3 MHz higher (f(0.9 V) 67.85, 64.48 and 63.00 MHz at tt, ss_cold and ff_hot) with linearity 0.288, 0.179 and 0.234 %, and the model's nine-tone gain on those curves, with run C's other parameters, came to 9.07, 5.72 and 5.68 dB. But the rings compress at the higher currents, so the span fell to 74.31, 72.79 and 68.57 MHz, below 70 MHz at ff_hot, and the floor copies' own noise took the noise at ff_hot to 40.43 uV against 40 uV (tuning and noise benches, signoff sim at the three corners, commit 4a00252 with the change in the working copy). Lowering vref by 41 mV instead (ladder resistors of 171 and 201 um in place of 157 and 215 um, the knee tap unchanged) raised the curves by 3.6 to 5.0 MHz but took the converter's curvature from -3.0 % to -2.3 %, out of step with the rings', so linearity went to 0.93 % at tt and 1.62 % at ss_cold, and the span at ff_hot to 69.36 MHz (tuning bench at the three corners). Both changes were undone; the converter bench was not run on either, and at 9.4 uW per MHz each would have added about 45 uW at tt. Any shift large enough for the gain takes the span at ff_hot (71.04 MHz, 1.5 % above its limit) and the noise at ff_hot (38.1 uV) past their limits before the power row is counted, so the row stays unmet after three recorded attempts, with 4.08 dB at ss_cold over nine tones as its figure.
 
 Model fault not seen by the SQNR gain
    The planted fault tests/faults/half_slave_mirror.patch (the slave ring's mirror output at half width) had moved the SQNR gain to 3.62 dB at tt in a hand run (commit cc61e46). In run B, the CI run of commit c914d9d, the same fault gave 5.93 dB at tt, 6.40 dB at ss_cold and 7.12 dB at ff_hot, above the fault-free 5.06, 4.19 and 5.46 dB, so spec:sqnr_gain did not catch it. The injected phases pull the starved slave ring along, and the fault mainly lowers the rings' frequencies (mean count at 1.1 V 5.79 against 7.10 at tt); with the record-to-record spread of the SQNR gain (above) that change moves the figure either way. The fault stays in as a listed miss (signoff/pending). A second model fault, tests/faults/knee_input_on_reference.patch (the knee pair's input gate labelled with its reference net), takes the correction out of the tuning curve (linearity 1.96 % at tt in the model bench's sweep) and is aimed at spec:sndr, which the curve sets: on a patched copy of commit c914d9d the model bench at tt gave 35.28 dB SNDR against 44 dB, and in run C (commit 722de37) the fault was caught at 35.28, 37.04 and 36.53 dB at tt, ss_cold and ff_hot.

@@ -121,7 +121,7 @@ Wall times of single benches at tt with `signoff sim`, each with seven to eleven
 |---|---|---|
 | converter | 25 min | 973 ns, whole converter with 56 flip-flops, 100 ps cap in the three counting windows |
 | edges | 15 min | 556 ns, 10 ps cap from 90 ns on |
-| tuning | 3.6 min | 1304 ns, 100 ps cap in the nine windows |
+| tuning | 3.6 min | 1304 ns, 100 ps cap from 100 ns (the time before the cap ran past the nine windows) |
 | startup | 1.9 min | 620 ns, 200 ps cap |
 | overrange | 1.8 min | 271 ns |
 | noise | 1.8 min | 200 ns transient, then three .noise sweeps |
@@ -134,7 +134,7 @@ The mismatch row runs 30 samples, and the tuning bench runs a fourth time at ss_
 
 ## Model bench
 
-The model bench (`benches/model.tcl`, a command bench) takes the parameters of `haviq_model` from transistor runs at the corner that it is given. It writes copies of the converter, tuning and noise decks into its run folder with sign-off's header and netlist in place of the cells from `build/`, cuts the converter deck into three runs of one DC level each (vin held from the start, 401 ns, the 100 ps cap from 145 ns; `fit::level_deck`), adds a deck of 61 flip-flops for the capture offsets, and starts the six ngspice runs at once. ngspice reads sign-off's `.spiceinit` through `SPICE_USERINIT_DIR`, so the tuning copy gives the tuning bench's frequencies exactly (tt, all 9 levels alike to six digits).
+The model bench (`benches/model.tcl`, a command bench) takes the parameters of `haviq_model` from transistor runs at the corner that it is given. It writes copies of the converter, tuning and noise decks into its run folder with sign-off's header and netlist in place of the cells from `build/`, cuts the converter deck into three runs of one DC level each (vin held from the start, 401 ns, the 100 ps cap from 110 ns; `fit::level_deck`), adds a deck of 61 flip-flops for the capture offsets, and starts the six ngspice runs at once. ngspice reads sign-off's `.spiceinit` through `SPICE_USERINIT_DIR`, so the tuning copy gives the tuning bench's frequencies exactly (tt, all 9 levels alike to six digits).
 
 | Parameter | Run | Fit |
 |---|---|---|
