@@ -108,6 +108,10 @@ Plots
 
    The model's count spectrum, -6 dBFS tone near 1 MHz, 16384 samples, at the worst corner among the model runs of the folder it was drawn from; its title names the corner and the run. Drawn by doc/plots.py from the model bench's record (``make plots`` takes it from a whole sign-off run).
 
+.. figure:: gain_shift.png
+
+   The model's SQNR gain over nine tones near 1 MHz, noise and nonlinearity off, against a shift of each corner's fitted tuning curve; 0 is the curve as built, and the dashed line is the 4.5 dB limit. Drawn by ``make gain-shift`` (scripts/gain_shift.tcl, doc/plots.py) from the model parameters of the run named in its title.
+
 .. figure:: core_layout.png
 
    The core as drawn (``make core-image``).

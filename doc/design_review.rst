@@ -153,3 +153,8 @@ The budgets were worked again by arithmetic from the first circuit's measured fi
      - high
      - Lighter wiring (Design notes, Core layout), and the V-to-I converter retuned on the extracted core.
      - Every bench of ``signoff/haviq.toml`` simulates the extracted core.
+   * - 23
+     - The plan took the SQNR gain of the slave ring as the 6 dB of a busy, white quantisation error. With noise and nonlinearity off, as the row asks, the quantiser is a noise-free first-order one whose error holds tones that follow where the tone's swing lies in counts: over nine tones near 1 MHz the gain is 4.08 dB at ss_cold, and moving each corner's curve by -12 to +12 MHz swings it between about 3.3 and 8.9 dB around a mean near 5.5 dB.
+     - high
+     - None that fits the other rows: raising the curves into the window that meets the row at every corner (+3 MHz and more) took the span and the noise at ff_hot past their limits in the third recorded attempt (design notes). The gain is taken over nine tones, so that one record's tones do not set it.
+     - ``sqnr_gain`` row of the model bench at every corner (open, see ``signoff/pending``), and ``make gain-shift`` with ``doc/gain_shift.png``.
