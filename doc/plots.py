@@ -32,6 +32,17 @@ def figures(path):
     return values
 
 
+def finish(title, size, legend, path):
+    """Title, grid and legend, then the figure written to path and closed."""
+    plt.title(title, fontsize=size)
+    plt.grid(True, alpha=0.3)
+    if legend:
+        plt.legend(fontsize=8)
+    plt.tight_layout()
+    plt.savefig(path)
+    plt.close()
+
+
 def tuning(run, folder, out):
     plt.figure(figsize=(6, 4), dpi=100)
     for corner in CORNERS:
@@ -44,12 +55,7 @@ def tuning(run, folder, out):
                  label=f"{corner}: span {values['span_mhz']:.1f} MHz, linearity {values['linearity_pct']:.2f} %")
     plt.xlabel("vin (V)")
     plt.ylabel("ring frequency (MHz)")
-    plt.title(f"Tuning curve, extracted core ({run})", fontsize=9)
-    plt.grid(True, alpha=0.3)
-    plt.legend(fontsize=8)
-    plt.tight_layout()
-    plt.savefig(os.path.join(out, "tuning.png"))
-    plt.close()
+    finish(f"Tuning curve, extracted core ({run})", 9, True, os.path.join(out, "tuning.png"))
 
 
 def spectrum(run, folder, out):
@@ -79,12 +85,8 @@ def spectrum(run, folder, out):
     plt.xlabel("frequency (MHz)")
     plt.ylabel("power relative to the tone (dB)")
     plt.ylim(-120, 5)
-    plt.title(f"Model count spectrum at {corner}, -6 dBFS tone, {count} samples, "
-              f"SNDR {sndr:.1f} dB in 5 MHz ({run})", fontsize=8)
-    plt.grid(True, alpha=0.3)
-    plt.tight_layout()
-    plt.savefig(os.path.join(out, "model_spectrum.png"))
-    plt.close()
+    finish(f"Model count spectrum at {corner}, -6 dBFS tone, {count} samples, "
+           f"SNDR {sndr:.1f} dB in 5 MHz ({run})", 8, False, os.path.join(out, "model_spectrum.png"))
 
 
 def gain_shift(run, path, out):
@@ -110,12 +112,8 @@ def gain_shift(run, path, out):
     plt.axvline(0, color="black", linewidth=0.5)
     plt.xlabel("shift of the tuning curve (MHz)")
     plt.ylabel("SQNR gain, nine tones (dB)")
-    plt.title(f"Model SQNR gain against a shift of each corner's curve ({run})", fontsize=8)
-    plt.grid(True, alpha=0.3)
-    plt.legend(fontsize=8)
-    plt.tight_layout()
-    plt.savefig(os.path.join(out, "gain_shift.png"))
-    plt.close()
+    finish(f"Model SQNR gain against a shift of each corner's curve ({run})", 8, True,
+           os.path.join(out, "gain_shift.png"))
 
 
 def main():
