@@ -92,7 +92,7 @@ The divider that sets vref hangs from vdda, while vin does not, so the count fol
 Crossings
 ---------
 
-Each block's shortest bench ran once at the six crossings of process, supply, temperature and passives that no sign-off corner holds (``make crossings`` on commit 9286cca, whose circuit is that of commit 52cda38). Misses are listed in signoff/pending with their analysis. The edges bench gave no figure at ss_cold_1v89, where its 230 ns window at vin = 0.7 V holds only 3.4 periods of the 15 MHz ring.
+Each block's shortest bench ran once at the six crossings of process, supply, temperature and passives that no sign-off corner holds (``make crossings`` on commit 82aa344, whose circuit is that of commit 52cda38). Misses are listed in signoff/pending with their analysis. The edges bench gave no figure at ss_cold_1v89, where its 230 ns window at vin = 0.7 V holds only 3.4 periods of the 15 MHz ring.
 
 .. include:: crossings.md
    :literal:
