@@ -140,7 +140,7 @@ Flip-flops and solver in the ring benches
    The tuning times hold two runs (tt, and tt at 1.89 V for the row at ss_cold). Every figure moved by far less than a tenth of its limit. The sampled edge figure, which no row holds, moved by 0.6 % of the spacing with the load; the model's edge errors come from the tuning sweep and so carry the data-pin load too.
 
 Model bench held by its converter run
-   In run C (commit 722de37) every model bench run lasted as long as its whole-converter run, about 20 minutes even with the cores free (1229 s at ff_hot under the fault half_slave_mirror, the last run of the faults), since the three DC levels ran one after another over 973 ns. The bench ran nine times in CI (three corners, then three more under each of the two model faults), and those runs set the faults' 42 minutes. The model bench now cuts the converter deck to one level a run (scripts/model_fit.tcl, fit::level_deck): vin holds its level from the start, the run ends at 401 ns, the 100 ps cap holds from 145 ns (110 ns since, below), and the three runs go side by side with the tuning, noise and capture runs. Each level now counts from 150 ns, as the first level always did, instead of 35 ns after a step. At tt (signoff sim, model bench) the transistors' mean counts came out 1.6834, 4.4000 and 7.0900 as before, and the agreement 0.071 % as before; the bench took 11.2 minutes (converter runs 588 to 674 s) with the crossings' runs sharing the cores, against about 21 minutes before. The three runs simulate 1203 ns against 973 ns, about 1.2 times the CPU of the one run.
+   In run C (commit 722de37) every model bench run lasted as long as its whole-converter run, about 20 minutes even with the cores free (1229 s at ff_hot under the fault half_slave_mirror, the last run of the faults), since the three DC levels ran one after another over 973 ns. The bench ran nine times in CI (three corners, then three more under each of the two model faults), and those runs set the faults' 42 minutes. The model bench now cuts the converter deck to one level a run (scripts/model_fit.tcl, fit::level_deck): vin holds its level from the start, the run ends at 401 ns, the 100 ps cap holds from 145 ns (110 ns since, below), and the three runs go side by side with the tuning, noise and capture runs. Each level now counts from 150 ns, as the first level always did, instead of 35 ns after a step. At tt (signoff sim, model bench) the transistors' mean counts came out 1.6834, 4.4000 and 7.0900 as before, and the agreement 0.071 % as before; the bench took 11.2 minutes (converter runs 588 to 674 s) with the crossings' runs sharing the cores, against about 21 minutes before. The three runs simulate 1203 ns against 973 ns, about 1.2 times the CPU of the one run. In run D (commit 53da8e1) the faults took 26 minutes instead of 42, and CI 70 minutes instead of 78; the benches took 41 minutes instead of 34, since they are bound by the eight cores and the split adds CPU.
 
 Coarse steps between windows
    In the crossings run of commit 9286cca the tuning bench gave min_pulse 3.218 ns at ff_hot_reshigh, against 6.297 ns in the previous crossings run. All 766 pulses of the run lay within 0.2 % of half a period but one: at vin = 0.85 V, level shifter output 7 went low 8 ns late and high again 3.2 ns later, at 766 ns, 11 ns after the 100 ps cap had resumed at the end of the 30 ns of uncapped steps that followed the level's step. With the cap held throughout, the same crossing gave 6.301 ns, the same span and linearity, and no such pulse (signoff sim of a copy of the deck at ff_hot_reshigh), so the coarse steps had left the shifter a glitch that lasted into the window. The tuning bench now holds the cap from 100 ns to the end, and the model bench's converter runs from 110 ns, 40 ns before their count. At tt the tuning bench then gave span 77.241 MHz, linearity 0.3182 % and min_pulse 4.901 ns, against 77.242 MHz, 0.3174 % and 4.901 ns before (signoff sim, tt, commit 82aa344), in 338 s a run with about ten other runs sharing the cores. The crossings rerun on that commit gave 6.301 ns at ff_hot_reshigh and moved no other figure by more than 0.01 in its unit (doc/crossings.md). The converter bench keeps its 30 ns uncapped stretches after its two level steps, 6 ns before the windows; at the CI corners its counts agree with 28 f Ts within 0.04 % of 14 counts.
@@ -194,7 +194,7 @@ SQNR gain below its limit at ss_cold
    The model gave an SQNR gain of 4.62 dB at ss_cold against 4.5 dB and 6.61 dB at tt (commit 9631bbe), and this was put down to the flip-flops' capture offsets, which differ by 90 ps between rising and falling data at ss_cold. After the ring benches lost their clocked flip-flops (above), the model bench at ss_cold gave 4.19 dB (ff_hot 5.46 dB), with edge delays that moved by a few picoseconds. The same fitted parameters were then run in Icarus with the tone at eight bins (37 to 67) of the same record length: the gain ran from 3.86 to 5.04 dB, and from 2.66 to 4.68 dB on the parameters of commit 9631bbe. With every edge delay and capture offset set to zero it still ran from 3.9 to 5.4 dB at ss_cold and from 3.0 to 6.6 dB at ff_hot. So neither the shifters nor the flip-flops set the figure: with noise and nonlinearity off, one coherent record's quantisation error is tonal, and the gain moves by about 1 dB from one tone frequency to the next. Over these records, at tt (4.16 to 5.70 dB over the same eight bins, run B's parameters) and under both model faults, the SQNR with both rings stayed between 51.0 and 54.7 dB in every run above, while the master alone ran from 41.6 dB to 49.9 dB; the figure follows the tones of the master-alone record more than the slave's edges. The row stands unmet at ss_cold (first recorded attempt, signoff/pending); a figure averaged over several records is the next step, and the limit is not eased.
 
 SQNR gain over nine tones (second attempt)
-   The model bench now takes the SQNR gain over nine coherent tones from 0.81 to 1.20 MHz (bins 33 to 49 of the 16384-count record), each pair of records on one tone, as the mean noise of the master alone over the mean noise of both rings (sndr::mean_gain); the SNDR row keeps its one tone at bin 41. Run on the fitted parameters of run C (commit 722de37) in Icarus, this gives 5.19 dB at tt, 4.08 dB at ss_cold and 5.27 dB at ff_hot, and the model bench itself gave 5.19 dB at tt (signoff sim, model bench, tt). The miss at ss_cold is therefore not one record's chance: averaged over nine tones it is 0.1 dB lower than on bin 41 alone. Second recorded attempt; the row stays open in signoff/pending and the limit is not eased.
+   The model bench now takes the SQNR gain over nine coherent tones from 0.81 to 1.20 MHz (bins 33 to 49 of the 16384-count record), each pair of records on one tone, as the mean noise of the master alone over the mean noise of both rings (sndr::mean_gain); the SNDR row keeps its one tone at bin 41. Run on the fitted parameters of run C (commit 722de37) in Icarus, this gives 5.19 dB at tt, 4.08 dB at ss_cold and 5.27 dB at ff_hot, and the model bench itself gave 5.19 dB at tt (signoff sim, model bench, tt). The miss at ss_cold is therefore not one record's chance: averaged over nine tones it is 0.1 dB lower than on bin 41 alone. In run D, the CI run of commit 53da8e1, the model bench gave 5.08 dB at tt, 4.43 dB at ss_cold and 5.28 dB at ff_hot: with the tuning sweep's step cap now held throughout (coarse steps between windows, below), the fitted curve at ss_cold moved by under 0.01 % and the edge delays by at most 1.7 ps, and the gain by 0.35 dB, so even picosecond changes move this noise-free figure by a third of a decibel. Second recorded attempt; the row stays open in signoff/pending and the limit is not eased.
 
 What the centre frequency does to the SQNR gain
    With noise and nonlinearity off the model runs on the least-squares line of the curve, so the gain depends on that line alone. ``make gain-shift`` (scripts/gain_shift.tcl, plot doc/gain_shift.png) moves each corner's fitted line of run C by -12 to +12 MHz in 1 MHz steps and takes the nine-tone gain at each shift: at every corner it swings between about 3.3 and 8.9 dB, with a mean of about 5.5 dB, and about four shifts in five reach 4.5 dB. The unshifted ss_cold line sits in a low stretch from about -6 to +2 MHz; every shift from +3 to +12 MHz gives at least 5.2 dB at all three corners. This is the quantiser, not the circuit: with no noise, a first-order quantiser's error holds tones whose in-band power depends on where the tone's swing lies in counts, and the doubled count moves those tones as much as it shrinks them, so the plan's 6 dB (the gain of a busy, white quantisation error) holds only on average. Scaling the ss_cold line with ideal edges (every delay and capture offset zero) from 0.85 to 1.25 times gave the same picture, 2.8 to 7.3 dB. Raising every curve by 3 MHz or more would meet the row, but costs at least 28 uW at the power row's 9.4 uW per MHz (1.863 mW at tt against 1.8 mW), and the extra floor or V-to-I current adds noise at ff_hot, where the noise is 38.1 uV against 40 uV; it was not made.

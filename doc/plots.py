@@ -86,7 +86,7 @@ def spectrum(run, folder, out):
     plt.ylabel("power relative to the tone (dB)")
     plt.ylim(-120, 5)
     finish(f"Model count spectrum at {corner}, -6 dBFS tone, {count} samples, "
-           f"SNDR {sndr:.1f} dB in 5 MHz ({run})", 8, False, os.path.join(out, "model_spectrum.png"))
+           f"SNDR {sndr:.1f} dB in 5 MHz ({run})", 7, False, os.path.join(out, "model_spectrum.png"))
 
 
 def gain_shift(run, path, out):

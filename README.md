@@ -39,23 +39,23 @@ The four supplies are separate pins so that the converter bench can measure the 
 |---|---|---|---|---|
 | span | at least 70 MHz | 71.04 MHz | ff_hot | transistors, core extracted |
 | fmax | at most 195 MHz | 101.3 MHz | tt | transistors, core extracted |
-| linearity | at most 0.5 % | 0.317 % | tt | transistors, core extracted |
+| linearity | at most 0.5 % | 0.318 % | tt | transistors, core extracted |
 | noise | at most 40 uV | 38.1 uV | ff_hot | transistors |
 | edge | at most 5 % | 1.156 % | ss_cold | transistors, core extracted |
 | edge_mismatch | sigma at most 3 % | 0.445 % | tt, 30 samples | transistors, core extracted |
-| power | at most 1.8 mW (tt) | 1.863 mW, missed and open | tt | transistors, core extracted |
+| power | at most 1.8 mW (tt) | 1.863 mW, missed and open after three recorded attempts | tt | transistors, core extracted |
 | startup, startup_stretch | oscillating, at most 200 ns (stretch) | 1, 80.5 ns | ss_cold | transistors, core extracted |
 | function_typical, function | at most 2 % | 0.037 % | tt | transistors, core extracted, with the logic in d_cosim |
-| sndr | at least 44 dB | 46.58 dB | tt (ss_cold 49.14, ff_hot 47.13) | model |
-| sqnr_gain | at least 4.5 dB | 4.19 dB, missed and open | ss_cold (tt 5.06, ff_hot 5.46) | model |
-| model_agreement | at most 2 % | 0.071 % | ss_cold | model against transistors |
+| sndr | at least 44 dB | 46.55 dB | tt (ss_cold 48.81, ff_hot 47.40) | model |
+| sqnr_gain | at least 4.5 dB | 4.43 dB over nine tones, missed and open after three recorded attempts | ss_cold (tt 5.08, ff_hot 5.28) | model |
+| model_agreement | at most 2 % | 0.048 % | ss_cold | model against transistors |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | RTL in Icarus |
 | setup_slack, hold_slack, route | at least 0, at least 0, 0 | 0.044 ns, 0.127 ns, 0 | slow and fast Liberty | routed logic |
 | overrange (own) | at most 195 MHz | 137.5 MHz | tt | transistors, core extracted |
 | min_pulse, min_pulse_high_supply (own) | at least 2.5 ns | 4.90 ns, 5.54 ns at ss_cold and 1.89 V | tt | transistors, core extracted |
 | core_edge (own, `signoff/core.toml`) | at most 5 % | 1.157 % | ss_cold | extracted core alone |
 
-Every figure is from run B, the CI run (`.ci/run`) on a clean clone of commit c914d9d, which took 74 minutes on eight cores. Its verdict was SIGNOFF FAIL only because the model fault `half_slave_mirror` was not caught. That fault is now a listed miss in `signoff/pending`, beside a second model fault that the SNDR row catches (see below). Run C, the CI run of commit 722de37, gave every figure of run B again to the printed digit and ended in SIGNOFF OPEN for `signoff/haviq.toml` (open: power, sqnr_gain and the fault `half_slave_mirror`, all in `signoff/pending`) and SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, the core's row and its layout fault), in 78 minutes. Open items, each with its best figure and reason, are in `signoff/pending`.
+Every figure is from run D, the CI run (`.ci/run`) on a clean clone of commit 53da8e1, which took 70 minutes on eight cores and ended in SIGNOFF OPEN for `signoff/haviq.toml` (open: power, sqnr_gain and the fault `half_slave_mirror`, all in `signoff/pending`) and SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, the core's row and its layout fault). Against run C (commit 722de37, 78 minutes), the transistor rows moved by less than a hundredth of their limits; the model rows moved because the model bench now splits its converter run by level, caps its steps earlier and takes the SQNR gain over nine tones, and because the tuning bench holds its step cap throughout (design notes). Open items, each with its best figure and reason, are in `signoff/pending`.
 
 ## Planted faults
 
@@ -66,8 +66,8 @@ Each fault is a patch that signoff applies to a copy of the project; the first l
 | `tests/faults/unfiltered_replica.patch` | the replica's RC filter bypassed | noise | caught |
 | `tests/faults/late_comb.patch` | the second comb one decimated sample late | logic_bench | caught |
 | `tests/faults/uninterleaved_strings.patch` (`signoff/core.toml`) | each slave string bar joins two resistors of one string | LVS | caught |
-| `tests/faults/half_slave_mirror.patch` | the slave ring's mirror output at half width | sqnr_gain | not caught (5.93, 6.40, 7.12 dB); a listed miss in `signoff/pending` |
-| `tests/faults/knee_input_on_reference.patch` | the knee pair's input gate labelled with its reference net | sndr | added after run B; caught in run C (35.28, 37.04, 36.53 dB at tt, ss_cold, ff_hot) |
+| `tests/faults/half_slave_mirror.patch` | the slave ring's mirror output at half width | sqnr_gain | not caught (5.40, 6.13, 6.02 dB at tt, ss_cold, ff_hot in run D, above the fault-free figures); a listed miss in `signoff/pending` |
+| `tests/faults/knee_input_on_reference.patch` | the knee pair's input gate labelled with its reference net | sndr | caught (35.44, 37.01, 36.32 dB at tt, ss_cold, ff_hot in run D) |
 
 ## Commands
 
@@ -113,7 +113,7 @@ The project needs the tool `signoff`, the machine's sign-off command, which judg
 
 ## Bench CPU time
 
-Run B, the CI run of commit c914d9d on a clean clone, took 74 minutes on eight cores: about 4 minutes to build and run the unit tests, then the two configurations side by side. `signoff/core.toml` took 8 minutes. In `signoff/haviq.toml` the benches took 36 minutes and the faults 35 minutes after them; the model fault alone set the second half, since in run B signoff ran that fault's three corners two at a time, about 17 minutes each. Run C, with the second model fault (`knee_input_on_reference`) running beside the first, took 78 minutes: the benches 34 minutes, the faults 42 minutes, four model bench runs at once and then the two at ff_hot. CI is over its 45-minute aim; this is listed in `signoff/pending` (`bench_time`).
+Run D, the CI run of commit 53da8e1 on a clean clone, took 70 minutes on eight cores: about 3 minutes to build and run the unit tests, then the two configurations side by side. `signoff/core.toml` took about 9 minutes. In `signoff/haviq.toml` the benches took 41 minutes, with every core busy (a load of 12 to 18 on the eight cores); the converter bench started 10 minutes in, after the tuning, noise, edges and mismatch rows, and took 27 to 29 minutes. The faults then took 26 minutes: the two model faults at tt and ss_cold together with the noise and logic faults, 16.5 minutes, then both at ff_hot, 9.5 minutes. Run C (commit 722de37) had taken 78 minutes, its faults 42, when every model bench run waited on one 973 ns converter run; splitting that run by level (design notes, model bench held by its converter run) took 16 minutes off the faults but added CPU to the benches, which are bound by the cores, not by their longest run. CI is over its 45-minute aim; this is listed in `signoff/pending` (`bench_time`).
 
 Wall times of single benches at tt with `signoff sim`, each with seven to eleven ngspice runs sharing the eight cores (design notes, flip-flops and solver in the ring benches):
 
@@ -121,14 +121,14 @@ Wall times of single benches at tt with `signoff sim`, each with seven to eleven
 |---|---|---|
 | converter | 25 min | 973 ns, whole converter with 56 flip-flops, 100 ps cap in the three counting windows |
 | edges | 15 min | 556 ns, 10 ps cap from 90 ns on |
-| tuning | 3.6 min | 1304 ns, 100 ps cap from 100 ns (the time before the cap ran past the nine windows) |
+| tuning | 5.6 min | 1304 ns, 100 ps cap from 100 ns to the end |
 | startup | 1.9 min | 620 ns, 200 ps cap |
 | overrange | 1.8 min | 271 ns |
 | noise | 1.8 min | 200 ns transient, then three .noise sweeps |
 | mismatch, one sample | 1.0 min | 145 ns, 50 ps cap in the 25 ns window |
-| model | about 22 min | its converter, tuning, noise and capture runs at once (below) |
+| model | 11.2 min | its three converter runs, tuning, noise and capture runs at once (below) |
 | logic | 15 s | Icarus |
-| flow | 7 min in run B | OpenROAD on all cores |
+| flow | 12 min in run D | OpenROAD on all cores |
 
 The mismatch row runs 30 samples, and the tuning bench runs a fourth time at ss_cold and 1.89 V for min_pulse_high_supply.
 
@@ -146,14 +146,14 @@ The model bench (`benches/model.tcl`, a command bench) takes the parameters of `
 
 The parameter file goes to `model.params` in the run folder. Icarus then runs the model with `benches/model_tb.sv`: a -6 dBFS tone at bin 41 of a 16384-count record (about 1.001 MHz) after 1024 clocks for the SNDR; nine tones at bins 33 to 49 (0.81 to 1.20 MHz) with noise and nonlinearity off, each for both rings and for the master alone, for the SQNR gain; and the three DC levels of the converter bench with its timing. The SQNR gain is the mean noise of the nine master-alone records over the mean noise of the nine records with both rings (`sndr::mean_gain`), since one noise-free record's tonal quantisation error moves the gain by about a decibel from tone to tone. `scripts/sndr.tcl` takes the signal bin alone as signal and every other bin up to 5 MHz, DC excluded, as noise and distortion. The agreement is the worst difference of the mean counts over 100 clocks against the converter run, in % of 14 counts. The ring jitter is an estimate, and both the bench and the model say so in their logs.
 
-At tt the SNDR is set by the curve's nonlinearity: the same record gives 54.3 dB with the least-squares line in place of the curve, and 46.4 dB with front-end noise off, so noise, edge delays and the jitter estimate cost little (commit 9631bbe). The SQNR gain misses its 4.5 dB limit at ss_cold: 4.19 dB on bin 41 alone (commit 57a4397), 4.08 dB over the nine tones on the same fitted parameters. `make gain-shift` moves each corner's fitted curve by -12 to +12 MHz and shows the gain swinging between about 3.3 and 8.9 dB with the curve's position in counts (`doc/gain_shift.png`, design notes; `signoff/pending`).
+At tt the SNDR is set by the curve's nonlinearity: the same record gives 54.3 dB with the least-squares line in place of the curve, and 46.4 dB with front-end noise off, so noise, edge delays and the jitter estimate cost little (commit 9631bbe). The SQNR gain misses its 4.5 dB limit at ss_cold: 4.19 dB on bin 41 alone (commit 57a4397), 4.08 dB over the nine tones on run C's fitted parameters, and 4.43 dB over the nine tones in run D, whose edge delays differ from run C's by at most 1.7 ps. `make gain-shift` moves each corner's fitted curve by -12 to +12 MHz and shows the gain swinging between about 3.3 and 8.9 dB with the curve's position in counts (`doc/gain_shift.png`, design notes; `signoff/pending`).
 
-| Sub-run | Wall time at ss_cold | Wall time at ff_hot |
-|---|---|---|
-| converter | 21.1 min | 22.7 min |
-| tuning | 5.6 min | 6.7 min |
-| capture | 3.3 min | 3.7 min |
-| noise | 1.9 min | 1.8 min |
-| fits and Icarus | 10 s | 10 s |
+| Sub-run | tt, signoff sim | ss_cold, run D | ff_hot, run D |
+|---|---|---|---|
+| converter, three runs of one level | 9.8 to 11.2 min | 16.3 to 17.1 min | 14.6 to 15.7 min |
+| tuning | 6.9 min | 12.8 min | 11.8 min |
+| capture | 3.5 min | 7.2 min | 6.9 min |
+| noise | 1.8 min | 3.6 min | 3.7 min |
+| fits and Icarus (20 records) | 10 s | 10 s | 7 s |
 
-These times are from `signoff sim signoff/haviq.toml model` at ss_cold and ff_hot on commit 57a4397, each run started with about ten other ngspice runs on the eight cores. The ring benches' loads no longer hold clocked flip-flops (design notes), so the tuning sweep takes a third of its earlier time; the whole converter, with its 56 flip-flops, sets the bench's wall time.
+The tt column is `signoff sim signoff/haviq.toml model --corner tt` on commit 6b4c282, with the crossings' runs sharing the cores; the others are the model bench's runs in run D, with the rest of CI on the cores (a load of 12 to 18 on eight). The three converter runs set the bench's wall time.
