@@ -36,8 +36,9 @@ proc fit::deck {text folder header netlist root} {
 # The converter deck cut to one DC level, so that the three levels run side by side:
 # vin holds LEVEL from the start, the transient ends at END (a time in ngspice's
 # notation), the step cap (nostepsizelimit unset) holds from CAP to the end, and the
-# data file is renamed to DATA. The deck's own vin source, tran line, stop and resume
-# lines and wrdata file must each be found, or the cut fails.
+# data file is renamed to DATA. The deck's own stop, resume and nostepsizelimit lines
+# are dropped; its vin source, tran line and wrdata line must each appear once, or the
+# cut fails.
 proc fit::level_deck {text level cap end data} {
     set result {}
     set found [dict create vin 0 tran 0 wrdata 0]
