@@ -1,18 +1,13 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts model_fit.tcl]
+source [file join $root scripts runs.tcl]
 source [file join $root scripts sndr.tcl]
+namespace import runs::*
+set runs::label model
 
 # the runs' timing is that of the tuning and converter benches' post scripts
 set tuning_start 140e-9
 set tuning_settle 35e-9
 set edge_level 0.9
-set converter_levels {0.7 0.9 1.1}
-# the 100 ps cap from 40 ns before the count, so that no glitch left by the coarse
-# start-up steps lasts into it (design notes, coarse steps between windows)
-set converter_cap 110n
-set converter_end 401n
-set converter_post {150e-9 35e-9 1 2.5e-9 100}
-
 # capture sweep: data edges from 250 ps before to 50 ps after the clock edge
 set capture_flops 61
 set capture_first -250e-12
@@ -37,93 +32,6 @@ set bandwidth 5e6
 # the same record, as the mean noise of the master alone over the mean noise of
 # both rings (design notes, SQNR gain)
 set gain_bins {33 35 37 39 41 43 45 47 49}
-
-proc say {text} {
-    puts stderr "model: $text"
-}
-
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "model: $name is not set; the bench runs under signoff"
-    }
-    return $::env($name)
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc read_file {path} {
-    if {![file readable $path]} {
-        error "model: no file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# concurrent runs
-
-proc start {name command log} {
-    set channel [open |[list {*}$command 2>@1] r]
-    fconfigure $channel -blocking 0
-    set output [open $log w]
-    dict set ::runs $name [dict create channel $channel output $output log $log started [clock milliseconds] status running]
-    fileevent $channel readable [list finished $name]
-}
-
-proc finished {name} {
-    set channel [dict get $::runs $name channel]
-    set output [dict get $::runs $name output]
-    puts -nonewline $output [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    close $output
-    fconfigure $channel -blocking 1
-    set status ok
-    if {[catch {close $channel} message]} {
-        set status "failed: [string trim $message]"
-    }
-    set seconds [expr {([clock milliseconds] - [dict get $::runs $name started]) / 1000.0}]
-    dict set ::runs $name status $status
-    say [format "%s finished in %.0f s wall time, %s" $name $seconds $status]
-    incr ::running -1
-}
-
-proc wait_all {} {
-    set ::running [dict size $::runs]
-    while {$::running > 0} {
-        vwait ::running
-    }
-    set bad {}
-    dict for {name run} $::runs {
-        if {[dict get $run status] ne "ok"} {
-            lappend bad "$name [dict get $run status] (log [dict get $run log])"
-        }
-    }
-    set ::runs [dict create]
-    if {[llength $bad] > 0} {
-        error "model: [join $bad {; }]"
-    }
-}
-
-# a run must end without an error line and leave its output
-proc check_run {log output} {
-    set text [read_file $log]
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b} $line]} {
-            error "model: [file tail $log]: $line"
-        }
-    }
-    if {$output ne {} && (![file exists $output] || [file size $output] == 0)} {
-        error "model: the run of [file tail $log] left no [file tail $output]"
-    }
-    return $text
-}
 
 # capture deck
 
@@ -168,30 +76,16 @@ measure::main {
     }
     say "corner $env(SIGNOFF_CORNER), vdd $vdd V, $temperature C, run folder $folder"
 
-    # ngspice finds sign-off's own .spiceinit through SPICE_USERINIT_DIR; its
-    # ngbehavior=hsa moves the ring frequency by about 5 %, so no run goes without it
-    set init [file join [environment SPICE_USERINIT_DIR] .spiceinit]
-    if {![file readable $init]} {
-        error "model: no $init, so the runs would miss sign-off's ngspice settings"
-    }
+    runs::spice_init
     cd $folder
 
     # decks
     set benches [file join $root benches]
-    set converter_runs {}
-    foreach name {converter tuning noise} {
+    set converter_runs [runs::level_decks $root $header $netlist]
+    foreach name {tuning noise} {
         set text [fit::deck [read_file [file join $benches $name.sp]] $benches $header $netlist $root]
         if {$name eq "noise"} {
             set text [fit::noise_deck $text]
-        }
-        if {$name eq "converter"} {
-            # the whole converter, one run for each DC level, side by side
-            foreach level $converter_levels {
-                set tag converter_[string map {. v} [format %.2f $level]]
-                write_file $tag.sp [fit::level_deck $text $level $converter_cap $converter_end $tag.dat]
-                lappend converter_runs $tag
-            }
-            continue
         }
         write_file $name.sp $text
     }
@@ -199,12 +93,8 @@ measure::main {
     foreach file {tuning.dat capture.dat noise_0v70.dat noise_0v90.dat noise_1v10.dat} {
         file delete $file
     }
-    foreach tag $converter_runs {
-        file delete $tag.dat
-    }
 
     # transistor runs, the longest first
-    set runs [dict create]
     foreach name [list {*}$converter_runs tuning noise capture] {
         start $name [list ngspice -b $name.sp] $name.log
     }
@@ -218,15 +108,10 @@ measure::main {
 
     # transistor counts, one level from each run
     set started [clock milliseconds]
-    set converter [dict create]
-    foreach tag $converter_runs {
-        if {[catch {exec tclsh [file join $benches converter.tcl] $tag.dat {*}$converter_post 2>@1} output]} {
-            error "model: converter.tcl failed on $tag.dat: $output"
-        }
-        write_file $tag.post.log $output\n
-        set converter [dict merge $converter [fit::figures $output]]
-    }
-    say [format "converter post scripts finished in %.0f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+    set output [runs::level_figures $root $converter_runs]
+    write_file converter.post.log $output\n
+    set converter [fit::figures $output]
+    say [format "converter post script finished in %.0f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
 
     # curve and edges
     set table [measure::read_table tuning.dat]
@@ -283,9 +168,7 @@ measure::main {
     start levels [list {*}$common +mode=levels] levels.log
     set records {tone}
     foreach bin $gain_bins {
-        if {[dict size $::runs] >= 8} {
-            wait_all
-        }
+        wait_below 8
         start ideal_$bin [list {*}$common +mode=tone +record=ideal_$bin.txt +bin=$bin +noise=0 +nonlinear=0 +master_only=0] ideal_$bin.log
         start master_$bin [list {*}$common +mode=tone +record=master_$bin.txt +bin=$bin +noise=0 +nonlinear=0 +master_only=1] master_$bin.log
         lappend records ideal_$bin master_$bin

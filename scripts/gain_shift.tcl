@@ -11,12 +11,16 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts sndr.tcl]
+source [file join $root scripts runs.tcl]
+set runs::label gain_shift
+set runs::verbose 0
 
 set shifts {}
 for {set mhz -12} {$mhz <= 12} {incr mhz} {
     lappend shifts $mhz
 }
 set bins {33 35 37 39 41 43 45 47 49}
+set record_length 16384
 set band 204
 set parallel 8
 
@@ -49,36 +53,12 @@ proc shifted {text mhz} {
     return [join $result \n]
 }
 
-proc run_all {commands} {
-    set pending $commands
-    set running 0
-    while {[llength $pending] > 0 || $running > 0} {
-        while {$running < $::parallel && [llength $pending] > 0} {
-            set command [lindex $pending 0]
-            set pending [lrange $pending 1 end]
-            set channel [open |[list {*}$command 2>@1] r]
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list drain $channel $command]
-            incr running
-        }
-        vwait ::finished
-        incr running -1
-        if {$::failed ne {}} {
-            fail $::failed
-        }
+proc run_all {commands logs} {
+    foreach command $commands log $logs {
+        runs::wait_below $::parallel
+        runs::start [file rootname [file tail $log]] $command $log
     }
-}
-set failed {}
-proc drain {channel command} {
-    read $channel
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} {
-        set ::failed "[lindex $command end]: $message"
-    }
-    set ::finished 1
+    runs::wait_all
 }
 
 # the study itself runs only when the script is called, not when a test sources it
@@ -103,6 +83,7 @@ if {[catch {exec iverilog -g2012 -o $vvp [file join $root model haviq_model.sv] 
 }
 
 set commands {}
+set logs {}
 foreach {corner path} $corners {
     set channel [open $path]
     set text [read $channel]
@@ -119,11 +100,14 @@ foreach {corner path} $corners {
             foreach {kind master} {both 0 alone 1} {
                 lappend commands [list vvp -n $vvp +params=$params +seed=1 +mode=tone +bin=$bin \
                     +noise=0 +nonlinear=0 +master_only=$master +record=[file join $work $corner.$mhz.$bin.$kind.txt]]
+                lappend logs [file join $work $corner.$mhz.$bin.$kind.log]
             }
         }
     }
 }
-run_all $commands
+if {[catch {run_all $commands $logs} message]} {
+    fail $message
+}
 
 set lines [list "corner,shift_mhz,gain_db"]
 foreach {corner path} $corners {
@@ -131,8 +115,13 @@ foreach {corner path} $corners {
         set both {}
         set alone {}
         foreach bin $bins {
-            lappend both [sndr::sndr [sndr::read_record [file join $work $corner.$mhz.$bin.both.txt]] $bin $band]
-            lappend alone [sndr::sndr [sndr::read_record [file join $work $corner.$mhz.$bin.alone.txt]] $bin $band]
+            foreach kind {both alone} {
+                set record [sndr::read_record [file join $work $corner.$mhz.$bin.$kind.txt]]
+                if {[llength $record] != $record_length} {
+                    fail "$corner.$mhz.$bin.$kind.txt holds [llength $record] counts, not $record_length"
+                }
+                lappend $kind [sndr::sndr $record $bin $band]
+            }
         }
         lappend lines [format "%s,%d,%.3f" $corner $mhz [sndr::mean_gain $both $alone]]
     }

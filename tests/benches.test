@@ -206,6 +206,33 @@ test converter-short {a level shorter than 100 clocks fails} -body {
     list $status [string match "*fewer than 120 clocks*" $output] [figure $output code_error_pct]
 } -result {1 1 missing}
 
+# the synthetic count's square wave starts afresh in each file, so counts may differ
+# by a few parts in 1e5
+test converter-files {three one-level runs give the figures of one three-level run} -body {
+    synthetic_run [file join $scratch converter_a.dat] {{0.70 300e-9 30e6 20e-6}} {} 25e-12
+    synthetic_run [file join $scratch converter_b.dat] {{0.90 300e-9 80e6 50e-6}} {} 25e-12
+    synthetic_run [file join $scratch converter_c.dat] {{1.10 300e-9 130e6 80e-6}} {} 25e-12
+    lassign [run_script converter.tcl {converter.dat 0 40e-9 3 2.5e-9 100}] status_one one
+    lassign [run_script converter.tcl {converter_c.dat,converter_a.dat,converter_b.dat 0 40e-9 3 2.5e-9 100}] status_three three
+    set same 1
+    foreach name {count_0v70 count_0v90 count_1v10 code_error_pct power_mw power_mean_mw power_flops_0v70_mw} {
+        if {![near [figure $three $name] [figure $one $name] 1e-3]} {
+            set same 0
+        }
+    }
+    list $status_one $status_three $same [near [figure $three clock_latency_ps] 180.0 0.5]
+} -result {0 0 1 1}
+
+test converter-files-missing {a level run without its data file fails} -body {
+    lassign [run_script converter.tcl {converter_a.dat,converter_none.dat,converter_b.dat 0 40e-9 3 2.5e-9 100}] status output
+    list $status [figure $output code_error_pct]
+} -result {1 missing}
+
+test converter-files-count {two one-level runs for three levels fail} -body {
+    lassign [run_script converter.tcl {converter_a.dat,converter_b.dat 0 40e-9 3 2.5e-9 100}] status output
+    list $status [string match "*3 input levels expected, 2 found*" $output]
+} -result {1 1}
+
 # startup
 
 # Rings that start at the enable edge, the slave 30 % of a stage delay late and
