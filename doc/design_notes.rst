@@ -142,6 +142,12 @@ Flip-flops and solver in the ring benches
 Model bench held by its converter run
    In run C (commit 722de37) every model bench run lasted as long as its whole-converter run, about 20 minutes even with the cores free (1229 s at ff_hot under the fault half_slave_mirror, the last run of the faults), since the three DC levels ran one after another over 973 ns. The bench ran nine times in CI (three corners, then three more under each of the two model faults), and those runs set the faults' 42 minutes. The model bench now cuts the converter deck to one level a run (scripts/model_fit.tcl, fit::level_deck): vin holds its level from the start, the run ends at 401 ns, the 100 ps cap holds from 145 ns (110 ns since, below), and the three runs go side by side with the tuning, noise and capture runs. Each level now counts from 150 ns, as the first level always did, instead of 35 ns after a step. At tt (signoff sim, model bench) the transistors' mean counts came out 1.6834, 4.4000 and 7.0900 as before, and the agreement 0.071 % as before; the bench took 11.2 minutes (converter runs 588 to 674 s) with the crossings' runs sharing the cores, against about 21 minutes before. The three runs simulate 1203 ns against 973 ns, about 1.2 times the CPU of the one run. In run D (commit 53da8e1) the faults took 26 minutes instead of 42, and CI 70 minutes instead of 78; the benches took 41 minutes instead of 34, since they are bound by the eight cores and the split adds CPU.
 
+Converter bench split by level
+   In run D (commit 53da8e1) the converter bench's one 973 ns run started 10 minutes into the benches and ended 8 minutes after every other bench, with five of the eight cores idle for those minutes. It now runs the three one-level decks that the model bench uses, side by side (benches/converter_levels.tcl, scripts/runs.tcl), and benches/converter.tcl takes their three data files in place of one. At tt, with the model bench beside it, it took 7.1 minutes and 19.3 CPU-minutes against 17 minutes and 16.8 CPU-minutes for the one run alone; power came out 1.86338 mW against 1.86332 mW and the code error 0.0370 % against 0.0365 %. In run E (commit 6815029) the benches took 39 minutes instead of 41 and CI 69 minutes instead of 70, since the benches are bound by the cores and the split adds about 15 % to the converter bench's CPU.
+
+Cost of the whole converter
+   A 401 ns run of one level at tt takes 391 s of CPU alone: 6385 accepted time points, 36804 Newton iterations, about 10.6 ms each, with 89 % of the CPU in ngspice's own device code (perf, on a copy of the deck). On copies of the 0.9 V deck run side by side, reltol = 2e-3 took 383 s, abstol = 1e-10 with vntol = 1e-5 took 401 s, both together 385 s, the step cap left off 417 s, and gear integration had not finished after 450 s of CPU and was stopped. None was kept. The 36 such runs of CI (the converter and model benches at three corners, and the model bench again under each model fault at three corners) hold nearly half of its CPU, which keeps CI over its 45-minute aim.
+
 Coarse steps between windows
    In the crossings run of commit 9286cca the tuning bench gave min_pulse 3.218 ns at ff_hot_reshigh, against 6.297 ns in the previous crossings run. All 766 pulses of the run lay within 0.2 % of half a period but one: at vin = 0.85 V, level shifter output 7 went low 8 ns late and high again 3.2 ns later, at 766 ns, 11 ns after the 100 ps cap had resumed at the end of the 30 ns of uncapped steps that followed the level's step. With the cap held throughout, the same crossing gave 6.301 ns, the same span and linearity, and no such pulse (signoff sim of a copy of the deck at ff_hot_reshigh), so the coarse steps had left the shifter a glitch that lasted into the window. The tuning bench now holds the cap from 100 ns to the end, and the model bench's converter runs from 110 ns, 40 ns before their count. At tt the tuning bench then gave span 77.241 MHz, linearity 0.3182 % and min_pulse 4.901 ns, against 77.242 MHz, 0.3174 % and 4.901 ns before (signoff sim, tt, commit 82aa344), in 338 s a run with about ten other runs sharing the cores. The crossings rerun on that commit gave 6.301 ns at ff_hot_reshigh and moved no other figure by more than 0.01 in its unit (doc/crossings.md). The converter bench keeps its 30 ns uncapped stretches after its two level steps, 6 ns before the windows; at the CI corners its counts agree with 28 f Ts within 0.04 % of 14 counts.
 

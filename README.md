@@ -55,7 +55,7 @@ The four supplies are separate pins so that the converter bench can measure the 
 | min_pulse, min_pulse_high_supply (own) | at least 2.5 ns | 4.90 ns, 5.54 ns at ss_cold and 1.89 V | tt | transistors, core extracted |
 | core_edge (own, `signoff/core.toml`) | at most 5 % | 1.157 % | ss_cold | extracted core alone |
 
-Every figure is from run D, the CI run (`.ci/run`) on a clean clone of commit 53da8e1, which took 70 minutes on eight cores and ended in SIGNOFF OPEN for `signoff/haviq.toml` (open: power, sqnr_gain and the fault `half_slave_mirror`, all in `signoff/pending`) and SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, the core's row and its layout fault). Against run C (commit 722de37, 78 minutes), the transistor rows moved by less than a hundredth of their limits; the model rows moved because the model bench now splits its converter run by level, caps its steps earlier and takes the SQNR gain over nine tones, and because the tuning bench holds its step cap throughout (design notes). Open items, each with its best figure and reason, are in `signoff/pending`.
+Every figure is from run E, the CI run (`.ci/run`) on a clean clone of commit 6815029, which took 69 minutes on eight cores and ended in SIGNOFF OPEN for `signoff/haviq.toml` (open: power, sqnr_gain and the fault `half_slave_mirror`, all in `signoff/pending`) and SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, the core's row and its layout fault). Against run D (commit 53da8e1, 70 minutes) the only circuit figures that moved are the converter bench's, which now runs its three levels as separate runs (code error 0.0370 % instead of 0.0365 % at tt, power 1.86338 mW instead of 1.86332 mW); every other figure, the model's included, came out the same. Open items, each with its best figure and reason, are in `signoff/pending`.
 
 ## Planted faults
 
@@ -66,8 +66,8 @@ Each fault is a patch that signoff applies to a copy of the project; the first l
 | `tests/faults/unfiltered_replica.patch` | the replica's RC filter bypassed | noise | caught |
 | `tests/faults/late_comb.patch` | the second comb one decimated sample late | logic_bench | caught |
 | `tests/faults/uninterleaved_strings.patch` (`signoff/core.toml`) | each slave string bar joins two resistors of one string | LVS | caught |
-| `tests/faults/half_slave_mirror.patch` | the slave ring's mirror output at half width | sqnr_gain | not caught (5.40, 6.13, 6.02 dB at tt, ss_cold, ff_hot in run D, above the fault-free figures); a listed miss in `signoff/pending` |
-| `tests/faults/knee_input_on_reference.patch` | the knee pair's input gate labelled with its reference net | sndr | caught (35.44, 37.01, 36.32 dB at tt, ss_cold, ff_hot in run D) |
+| `tests/faults/half_slave_mirror.patch` | the slave ring's mirror output at half width | sqnr_gain | not caught (5.40, 6.13, 6.02 dB at tt, ss_cold, ff_hot in run E, above the fault-free figures); a listed miss in `signoff/pending` |
+| `tests/faults/knee_input_on_reference.patch` | the knee pair's input gate labelled with its reference net | sndr | caught (35.44, 37.01, 36.32 dB at tt, ss_cold, ff_hot in run E) |
 
 ## Commands
 
@@ -101,6 +101,7 @@ The project needs the tool `signoff`, the machine's sign-off command, which judg
 | `model/haviq_model.sv` | real-number model of the converter, read from a parameter file (examples in `tests/cases/`), whose parameters the model bench fits at each corner |
 | `benches/` | ngspice decks, their Tcl measurement scripts, bench-only loads and the d_cosim wrapper |
 | `scripts/measure.tcl` | measurement procedures shared by the bench scripts |
+| `scripts/runs.tcl` | concurrent ngspice and Icarus runs for the command benches, and the whole converter's one-level decks that the converter and model benches share |
 | `scripts/crossings_table.tcl` | writes the crossing table from a crossings run |
 | `scripts/model_fit.tcl` | fits of the model's parameters (curve, edge delays, capture offsets, noise density, jitter estimate) and the parameter file |
 | `scripts/sndr.tcl` | SNDR of a coherent tone record, and the mean SQNR gain over several records |
@@ -113,28 +114,30 @@ The project needs the tool `signoff`, the machine's sign-off command, which judg
 
 ## Bench CPU time
 
-Run D, the CI run of commit 53da8e1 on a clean clone, took 70 minutes on eight cores: about 3 minutes to build and run the unit tests, then the two configurations side by side. `signoff/core.toml` took about 9 minutes. In `signoff/haviq.toml` the benches took 41 minutes, with every core busy (a load of 12 to 18 on the eight cores); the converter bench started 10 minutes in, after the tuning, noise, edges and mismatch rows, and took 27 to 29 minutes. The faults then took 26 minutes: the two model faults at tt and ss_cold together with the noise and logic faults, 16.5 minutes, then both at ff_hot, 9.5 minutes. Run C (commit 722de37) had taken 78 minutes, its faults 42, when every model bench run waited on one 973 ns converter run; splitting that run by level (design notes, model bench held by its converter run) took 16 minutes off the faults but added CPU to the benches, which are bound by the cores, not by their longest run. CI is over its 45-minute aim; this is listed in `signoff/pending` (`bench_time`).
+Run E, the CI run of commit 6815029 on a clean clone, took 69 minutes on eight cores: about 3 minutes to build and run the unit tests, then the two configurations side by side. `signoff/core.toml` took about 8 minutes. In `signoff/haviq.toml` the benches took 39 minutes with every core busy (a load of 11 to 24 on the eight cores): the converter and model benches started 10 to 17 minutes in, after the tuning, noise, edges and mismatch rows, and took 20 to 23 minutes each. The faults then took 27 minutes: the two model faults at tt and ss_cold together with the noise and logic faults, 18 minutes, then both at ff_hot, 9 minutes. Run D (commit 53da8e1) had taken 70 minutes, when the converter bench was one 973 ns run that ended 8 minutes after every other bench; cutting it into one run per level (design notes, converter bench split by level) took 2.3 minutes off the benches, since they are bound by the cores rather than by their longest run.
+
+Nearly half of CI's CPU goes to the whole converter: 18 runs of 401 ns in the benches (three levels at three corners in the converter bench, and again in the model bench) and 18 more under the two model faults, each about 6.5 CPU-minutes at tt with the cores free. A run of one level at tt takes 6385 time points and 36804 Newton iterations, about 10.6 ms each, and ngspice's own device code takes 89 % of the CPU (perf). ngspice options moved that cost by a few percent at most (design notes), so CI stays over its 45-minute aim; this is listed in `signoff/pending` (`bench_time`).
 
 Wall times of single benches at tt with `signoff sim`, each with seven to eleven ngspice runs sharing the eight cores (design notes, flip-flops and solver in the ring benches):
 
 | Bench | Wall time at tt | Simulated |
 |---|---|---|
-| converter | 25 min | 973 ns, whole converter with 56 flip-flops, 100 ps cap in the three counting windows |
+| converter | 7.1 min | three runs of 401 ns side by side, whole converter with its 28 flip-flops, 100 ps cap from 110 ns (19.3 CPU-minutes; run beside the model bench alone) |
 | edges | 15 min | 556 ns, 10 ps cap from 90 ns on |
 | tuning | 5.6 min | 1304 ns, 100 ps cap from 100 ns to the end |
 | startup | 1.9 min | 620 ns, 200 ps cap |
 | overrange | 1.8 min | 271 ns |
 | noise | 1.8 min | 200 ns transient, then three .noise sweeps |
 | mismatch, one sample | 1.0 min | 145 ns, 50 ps cap in the 25 ns window |
-| model | 11.2 min | its three converter runs, tuning, noise and capture runs at once (below) |
+| model | 7.5 min | its three converter runs, tuning, noise and capture runs at once (below; 28 CPU-minutes; run beside the converter bench alone) |
 | logic | 15 s | Icarus |
-| flow | 12 min in run D | OpenROAD on all cores |
+| flow | 16 min in run E | OpenROAD on all cores |
 
 The mismatch row runs 30 samples, and the tuning bench runs a fourth time at ss_cold and 1.89 V for min_pulse_high_supply.
 
 ## Model bench
 
-The model bench (`benches/model.tcl`, a command bench) takes the parameters of `haviq_model` from transistor runs at the corner that it is given. It writes copies of the converter, tuning and noise decks into its run folder with sign-off's header and netlist in place of the cells from `build/`, cuts the converter deck into three runs of one DC level each (vin held from the start, 401 ns, the 100 ps cap from 110 ns; `fit::level_deck`), adds a deck of 61 flip-flops for the capture offsets, and starts the six ngspice runs at once. ngspice reads sign-off's `.spiceinit` through `SPICE_USERINIT_DIR`, so the tuning copy gives the tuning bench's frequencies exactly (tt, all 9 levels alike to six digits).
+The model bench (`benches/model.tcl`, a command bench) takes the parameters of `haviq_model` from transistor runs at the corner that it is given. It writes copies of the converter, tuning and noise decks into its run folder with sign-off's header and netlist in place of the cells from `build/`, cuts the converter deck into three runs of one DC level each, exactly as the converter bench does (vin held from the start, 401 ns, the 100 ps cap from 110 ns; `runs::level_decks` and `fit::level_deck`), adds a deck of 61 flip-flops for the capture offsets, and starts the six ngspice runs at once. ngspice reads sign-off's `.spiceinit` through `SPICE_USERINIT_DIR`, so the tuning copy gives the tuning bench's frequencies exactly (tt, all 9 levels alike to six digits).
 
 | Parameter | Run | Fit |
 |---|---|---|
@@ -146,14 +149,14 @@ The model bench (`benches/model.tcl`, a command bench) takes the parameters of `
 
 The parameter file goes to `model.params` in the run folder. Icarus then runs the model with `benches/model_tb.sv`: a -6 dBFS tone at bin 41 of a 16384-count record (about 1.001 MHz) after 1024 clocks for the SNDR; nine tones at bins 33 to 49 (0.81 to 1.20 MHz) with noise and nonlinearity off, each for both rings and for the master alone, for the SQNR gain; and the three DC levels of the converter bench with its timing. The SQNR gain is the mean noise of the nine master-alone records over the mean noise of the nine records with both rings (`sndr::mean_gain`), since one noise-free record's tonal quantisation error moves the gain by about a decibel from tone to tone. `scripts/sndr.tcl` takes the signal bin alone as signal and every other bin up to 5 MHz, DC excluded, as noise and distortion. The agreement is the worst difference of the mean counts over 100 clocks against the converter run, in % of 14 counts. The ring jitter is an estimate, and both the bench and the model say so in their logs.
 
-At tt the SNDR is set by the curve's nonlinearity: the same record gives 54.3 dB with the least-squares line in place of the curve, and 46.4 dB with front-end noise off, so noise, edge delays and the jitter estimate cost little (commit 9631bbe). The SQNR gain misses its 4.5 dB limit at ss_cold: 4.19 dB on bin 41 alone (commit 57a4397), 4.08 dB over the nine tones on run C's fitted parameters, and 4.43 dB over the nine tones in run D, whose edge delays differ from run C's by at most 1.7 ps. `make gain-shift` moves each corner's fitted curve by -12 to +12 MHz and shows the gain swinging between about 3.3 and 8.9 dB with the curve's position in counts (`doc/gain_shift.png`, design notes; `signoff/pending`).
+At tt the SNDR is set by the curve's nonlinearity: the same record gives 54.3 dB with the least-squares line in place of the curve, and 46.4 dB with front-end noise off, so noise, edge delays and the jitter estimate cost little (commit 9631bbe). The SQNR gain misses its 4.5 dB limit at ss_cold: 4.19 dB on bin 41 alone (commit 57a4397), 4.08 dB over the nine tones on run C's fitted parameters, and 4.43 dB over the nine tones in runs D and E, whose edge delays differ from run C's by at most 1.7 ps. `make gain-shift` moves each corner's fitted curve by -12 to +12 MHz and shows the gain swinging between about 3.3 and 8.9 dB with the curve's position in counts (`doc/gain_shift.png`, design notes; `signoff/pending`).
 
-| Sub-run | tt, signoff sim | ss_cold, run D | ff_hot, run D |
+| Sub-run | tt, signoff sim | ss_cold, run E | ff_hot, run E |
 |---|---|---|---|
-| converter, three runs of one level | 9.8 to 11.2 min | 16.3 to 17.1 min | 14.6 to 15.7 min |
-| tuning | 6.9 min | 12.8 min | 11.8 min |
-| capture | 3.5 min | 7.2 min | 6.9 min |
-| noise | 1.8 min | 3.6 min | 3.7 min |
-| fits and Icarus (20 records) | 10 s | 10 s | 7 s |
+| converter, three runs of one level | 6.3 to 7.1 min | 21.2 to 22.1 min | 19.0 to 20.0 min |
+| tuning | 4.1 min | 17.3 min | 16.5 min |
+| capture | 2.8 min | 9.5 min | 9.5 min |
+| noise | 1.2 min | 5.0 min | 4.7 min |
+| fits and Icarus (20 records) | 4 s | 6 s | 5 s |
 
-The tt column is `signoff sim signoff/haviq.toml model --corner tt` on commit 6b4c282, with the crossings' runs sharing the cores; the others are the model bench's runs in run D, with the rest of CI on the cores (a load of 12 to 18 on eight). The three converter runs set the bench's wall time.
+The tt column is `signoff sim signoff/haviq.toml model --corner tt` on commit 6815029, with the converter bench's three runs sharing the cores; the others are the model bench's runs in run E, with the rest of CI on the cores (a load of 11 to 24 on eight). The three converter runs set the bench's wall time.
