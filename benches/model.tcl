@@ -20,18 +20,11 @@ set capture_step 5e-12
 set assumed_threshold 0.4
 set assumed_gamma [expr {2.0 / 3.0}]
 
-# tone record
-set fs 400e6
-set record_length 16384
-set tone_bin 41
-set bandwidth 5e6
-
-# The SQNR gain of a noise-free first-order quantiser follows the tones of its
-# quantisation error, which move with the tone's bin by about 1 dB from record to
-# record; it is taken over nine coherent tones from 0.81 to 1.20 MHz, each pair on
-# the same record, as the mean noise of the master alone over the mean noise of
-# both rings (design notes, SQNR gain)
-set gain_bins {33 35 37 39 41 43 45 47 49}
+# tone records, shared with make gain-shift
+set fs $sndr::rate
+set record_length $sndr::length
+set tone_bin $sndr::tone_bin
+set gain_bins $sndr::gain_bins
 
 # capture deck
 
@@ -186,7 +179,7 @@ measure::main {
     say [format "model runs finished in %.0f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
 
     # figures
-    set band [expr {int(floor($bandwidth * $record_length / $fs))}]
+    set band [sndr::band]
     set figures {}
     foreach name $records {
         set record [sndr::read_record $name.txt]

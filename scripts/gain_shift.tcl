@@ -19,9 +19,9 @@ set shifts {}
 for {set mhz -12} {$mhz <= 12} {incr mhz} {
     lappend shifts $mhz
 }
-set bins {33 35 37 39 41 43 45 47 49}
-set record_length 16384
-set band 204
+set bins $sndr::gain_bins
+set record_length $sndr::length
+set band [sndr::band]
 set parallel 8
 
 proc fail {text} {

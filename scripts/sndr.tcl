@@ -1,6 +1,26 @@
 package require Tcl 8.6
 
-namespace eval sndr {}
+# The model bench's tone records: 400 MS/s, 16384 counts, a 5 MHz band, the SNDR tone at
+# bin 41. The SQNR gain of a noise-free first-order quantiser follows the tones of its
+# quantisation error, which move with the tone's bin by about 1 dB from record to
+# record; it is taken over nine coherent tones from 0.81 to 1.20 MHz, each pair on
+# the same record, as the mean noise of the master alone over the mean noise of
+# both rings (design notes, SQNR gain).
+namespace eval sndr {
+    variable rate 400e6
+    variable length 16384
+    variable bandwidth 5e6
+    variable tone_bin 41
+    variable gain_bins {33 35 37 39 41 43 45 47 49}
+}
+
+# the last bin inside the band
+proc sndr::band {} {
+    variable rate
+    variable length
+    variable bandwidth
+    expr {int(floor($bandwidth * $length / $rate))}
+}
 
 # one count per line; a record must be a power of two long
 proc sndr::read_record {path} {

@@ -121,4 +121,19 @@ test gain-garbled {a figure that is not a number fails} -body {
     sndr::mean_gain {50 5x} {44 45}
 } -returnCodes error -result {sndr: SQNR figures '5x' and '45' are not both numbers}
 
+test band-model {the model records' 5 MHz band ends at bin 204 of 16384 at 400 MS/s} -body {
+    sndr::band
+} -result 204
+
+test band-tones {every SQNR gain tone and the SNDR tone lie inside the band, below 1.25 MHz} -body {
+    set inside 1
+    foreach bin [list $sndr::tone_bin {*}$sndr::gain_bins] {
+        set frequency [expr {$bin * $sndr::rate / $sndr::length}]
+        if {$bin < 1 || $bin > [sndr::band] || $frequency > 1.25e6} {
+            set inside 0
+        }
+    }
+    list $inside [llength $sndr::gain_bins]
+} -result {1 9}
+
 cleanupTests
