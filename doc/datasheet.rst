@@ -35,18 +35,18 @@ The supply runs from 1.71 V to 1.89 V and the temperature from -40 C to 125 C. T
 Rows of the specification
 -------------------------
 
-Run E is the sign-off run of ``.ci/run`` on a clean clone of commit 6815029 (69 minutes on eight cores; SIGNOFF OPEN for signoff/haviq.toml with power, sqnr_gain and the fault half_slave_mirror open, all in signoff/pending, and SIGNOFF PASS for signoff/core.toml). The table is generated from that run's ``spec/values.csv`` by ``scripts/datasheet_tables.tcl`` (``doc/datasheet_tables.rst``, not edited by hand). Every transistor figure there simulates the drawn core from its extracted layout, with the V-to-I converter, the level shifters and the samplers from their schematics; the model rows come from the model bench's fits at each corner; the logic rows from the flow and logic benches, which run once.
+Run F is the sign-off run of ``.ci/run`` on a clean clone of commit efc5feb (62 minutes on eight cores; SIGNOFF OPEN for signoff/haviq.toml with power, sqnr_gain and the fault half_slave_mirror open, all in signoff/pending, and SIGNOFF PASS for signoff/core.toml). The table is generated from that run's ``spec/values.csv`` by ``scripts/datasheet_tables.tcl`` (``doc/datasheet_tables.rst``, not edited by hand). Every transistor figure there simulates the drawn core from its extracted layout, with the V-to-I converter, the level shifters and the samplers from their schematics; the model rows come from the model bench's fits at each corner; the logic rows from the flow and logic benches, which run once.
 
 .. include:: datasheet_tables.rst
 
-The drawn core's own row (``signoff/core.toml``, same run E): the interpolated edge on the extracted core with vin at 1.1 V is 1.055 % at tt, 1.157 % at ss_cold and 0.878 % at ff_hot against at most 5 %; DRC (KLayout deck and Magic) and LVS pass, and the layout fault is caught by LVS.
+The drawn core's own row (``signoff/core.toml``, same run F): the interpolated edge on the extracted core with vin at 1.1 V is 1.055 % at tt, 1.157 % at ss_cold and 0.878 % at ff_hot against at most 5 %; DRC (KLayout deck and Magic) and LVS pass, and the layout fault is caught by LVS.
 
 Two rows of the specification are missed and listed in signoff/pending: power at tt (1.863 mW against 1.8 mW, open after three recorded attempts; design notes, Power) and the SQNR gain at ss_cold (4.43 dB over nine tones against 4.5 dB, open after three recorded attempts; design notes, SQNR gain below its limit at ss_cold and the entries after it). The crossings are below.
 
 Power
 -----
 
-Power at tt with vin at 1.1 V, the worst of the converter bench's three levels, each part on a supply of its own (converter bench at tt, run E):
+Power at tt with vin at 1.1 V, the worst of the converter bench's three levels, each part on a supply of its own (converter bench at tt, run F):
 
 ===================================  ========  ========  ========
 Part                                 0.7 V     0.9 V     1.1 V
@@ -82,7 +82,7 @@ The converter's filter capacitors (about 4400 um2 of MOS and MIM capacitance) se
 Start-up
 --------
 
-After en rises with the supply up, both rings oscillate with the slave inside the edge row within 74.0 ns at tt, 80.5 ns at ss_cold and 58.5 ns at ff_hot (startup bench, run E). The V-to-I converter's replica, reference and filters are always biased, so enable does not wait for them.
+After en rises with the supply up, both rings oscillate with the slave inside the edge row within 74.0 ns at tt, 80.5 ns at ss_cold and 58.5 ns at ff_hot (startup bench, run F). The V-to-I converter's replica, reference and filters are always biased, so enable does not wait for them.
 
 After power-up the replica current reaches the input branch through a 2.4 Mohm and 11.6 pF filter, and the ring current settles within 0.1 % of its final value after 178.9 us at tt, 156.9 us at ss_cold and 177.2 us at ff_hot (vdda ramped from 0 V in 1 us, vin at 0.9 V, the rings stood in by their supply voltage; ``signoff sim datasheet/datasheet.toml powerup`` at each corner, circuit of commit 52cda38). Counts are not valid before then.
 

@@ -143,7 +143,7 @@ Model bench held by its converter run
    In run C (commit 722de37) every model bench run lasted as long as its whole-converter run, about 20 minutes even with the cores free (1229 s at ff_hot under the fault half_slave_mirror, the last run of the faults), since the three DC levels ran one after another over 973 ns. The bench ran nine times in CI (three corners, then three more under each of the two model faults), and those runs set the faults' 42 minutes. The model bench now cuts the converter deck to one level a run (scripts/model_fit.tcl, fit::level_deck): vin holds its level from the start, the run ends at 401 ns, the 100 ps cap holds from 145 ns (110 ns since, below), and the three runs go side by side with the tuning, noise and capture runs. Each level now counts from 150 ns, as the first level always did, instead of 35 ns after a step. At tt (signoff sim, model bench) the transistors' mean counts came out 1.6834, 4.4000 and 7.0900 as before, and the agreement 0.071 % as before; the bench took 11.2 minutes (converter runs 588 to 674 s) with the crossings' runs sharing the cores, against about 21 minutes before. The three runs simulate 1203 ns against 973 ns, about 1.2 times the CPU of the one run. In run D (commit 53da8e1) the faults took 26 minutes instead of 42, and CI 70 minutes instead of 78; the benches took 41 minutes instead of 34, since they are bound by the eight cores and the split adds CPU.
 
 Converter bench split by level
-   In run D (commit 53da8e1) the converter bench's one 973 ns run started 10 minutes into the benches and ended 8 minutes after every other bench, with five of the eight cores idle for those minutes. It now runs the three one-level decks that the model bench uses, side by side (benches/converter_levels.tcl, scripts/runs.tcl), and benches/converter.tcl takes their three data files in place of one. At tt, with the model bench beside it, it took 7.1 minutes and 19.3 CPU-minutes against 17 minutes and 16.8 CPU-minutes for the one run alone; power came out 1.86338 mW against 1.86332 mW and the code error 0.0370 % against 0.0365 %. In run E (commit 6815029) the benches took 39 minutes instead of 41 and CI 69 minutes instead of 70, since the benches are bound by the cores and the split adds about 15 % to the converter bench's CPU.
+   In run D (commit 53da8e1) the converter bench's one 973 ns run started 10 minutes into the benches and ended 8 minutes after every other bench, with five of the eight cores idle for those minutes. It now runs the three one-level decks that the model bench uses, side by side (benches/converter_levels.tcl, scripts/runs.tcl), and benches/converter.tcl takes their three data files in place of one. At tt, with the model bench beside it, it took 7.1 minutes and 19.3 CPU-minutes against 17 minutes and 16.8 CPU-minutes for the one run alone; power came out 1.86338 mW against 1.86332 mW and the code error 0.0370 % against 0.0365 %. In run E (commit 6815029) the benches took 39 minutes instead of 41 and CI 69 minutes instead of 70, since the benches are bound by the cores and the split adds about 15 % to the converter bench's CPU. Run F (commit efc5feb), with the same benches, took 62 minutes (benches 33, faults 25), every bench about 15 % faster than in run E, the unchanged ones too, so the machine's own speed moves CI by several minutes.
 
 Cost of the whole converter
    A 401 ns run of one level at tt takes 391 s of CPU alone: 6385 accepted time points, 36804 Newton iterations, about 10.6 ms each, with 89 % of the CPU in ngspice's own device code (perf, on a copy of the deck). On copies of the 0.9 V deck run side by side, reltol = 2e-3 took 383 s, abstol = 1e-10 with vntol = 1e-5 took 401 s, both together 385 s, the step cap left off 417 s, and gear integration had not finished after 450 s of CPU and was stopped. None was kept. The 36 such runs of CI (the converter and model benches at three corners, and the model bench again under each model fault at three corners) hold nearly half of its CPU, which keeps CI over its 45-minute aim.

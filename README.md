@@ -55,7 +55,7 @@ The four supplies are separate pins so that the converter bench can measure the 
 | min_pulse, min_pulse_high_supply (own) | at least 2.5 ns | 4.90 ns, 5.54 ns at ss_cold and 1.89 V | tt | transistors, core extracted |
 | core_edge (own, `signoff/core.toml`) | at most 5 % | 1.157 % | ss_cold | extracted core alone |
 
-Every figure is from run E, the CI run (`.ci/run`) on a clean clone of commit 6815029, which took 69 minutes on eight cores and ended in SIGNOFF OPEN for `signoff/haviq.toml` (open: power, sqnr_gain and the fault `half_slave_mirror`, all in `signoff/pending`) and SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, the core's row and its layout fault). Against run D (commit 53da8e1, 70 minutes) the only circuit figures that moved are the converter bench's, which now runs its three levels as separate runs (code error 0.0370 % instead of 0.0365 % at tt, power 1.86338 mW instead of 1.86332 mW); every other figure, the model's included, came out the same. Open items, each with its best figure and reason, are in `signoff/pending`.
+Every figure is from run F, the CI run (`.ci/run`) on a clean clone of commit efc5feb, which took 62 minutes on eight cores and ended in SIGNOFF OPEN for `signoff/haviq.toml` (open: power, sqnr_gain and the fault `half_slave_mirror`, all in `signoff/pending`) and SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, the core's row and its layout fault). Run E (commit 6815029, 69 minutes) gave the same figures to the printed digit. Against run D (commit 53da8e1, 70 minutes) the only circuit figures that moved are the converter bench's, which now runs its three levels as separate runs (code error 0.0370 % instead of 0.0365 % at tt, power 1.86338 mW instead of 1.86332 mW); every other figure, the model's included, came out the same. Open items, each with its best figure and reason, are in `signoff/pending`.
 
 ## Planted faults
 
@@ -66,8 +66,8 @@ Each fault is a patch that signoff applies to a copy of the project; the first l
 | `tests/faults/unfiltered_replica.patch` | the replica's RC filter bypassed | noise | caught |
 | `tests/faults/late_comb.patch` | the second comb one decimated sample late | logic_bench | caught |
 | `tests/faults/uninterleaved_strings.patch` (`signoff/core.toml`) | each slave string bar joins two resistors of one string | LVS | caught |
-| `tests/faults/half_slave_mirror.patch` | the slave ring's mirror output at half width | sqnr_gain | not caught (5.40, 6.13, 6.02 dB at tt, ss_cold, ff_hot in run E, above the fault-free figures); a listed miss in `signoff/pending` |
-| `tests/faults/knee_input_on_reference.patch` | the knee pair's input gate labelled with its reference net | sndr | caught (35.44, 37.01, 36.32 dB at tt, ss_cold, ff_hot in run E) |
+| `tests/faults/half_slave_mirror.patch` | the slave ring's mirror output at half width | sqnr_gain | not caught (5.40, 6.13, 6.02 dB at tt, ss_cold, ff_hot in runs E and F, above the fault-free figures); a listed miss in `signoff/pending` |
+| `tests/faults/knee_input_on_reference.patch` | the knee pair's input gate labelled with its reference net | sndr | caught (35.44, 37.01, 36.32 dB at tt, ss_cold, ff_hot in runs E and F) |
 
 ## Commands
 
@@ -114,7 +114,7 @@ The project needs the tool `signoff`, the machine's sign-off command, which judg
 
 ## Bench CPU time
 
-Run E, the CI run of commit 6815029 on a clean clone, took 69 minutes on eight cores: about 3 minutes to build and run the unit tests, then the two configurations side by side. `signoff/core.toml` took about 8 minutes. In `signoff/haviq.toml` the benches took 39 minutes with every core busy (a load of 11 to 24 on the eight cores): the converter and model benches started 10 to 17 minutes in, after the tuning, noise, edges and mismatch rows, and took 20 to 23 minutes each. The faults then took 27 minutes: the two model faults at tt and ss_cold together with the noise and logic faults, 18 minutes, then both at ff_hot, 9 minutes. Run D (commit 53da8e1) had taken 70 minutes, when the converter bench was one 973 ns run that ended 8 minutes after every other bench; cutting it into one run per level (design notes, converter bench split by level) took 2.3 minutes off the benches, since they are bound by the cores rather than by their longest run.
+Run F, the CI run of commit efc5feb on a clean clone, took 62 minutes on eight cores: about 3 minutes to build and run the unit tests, then the two configurations side by side. `signoff/core.toml` took about 7 minutes. In `signoff/haviq.toml` the benches took 33 minutes with every core busy: the converter and model benches started 9 to 13 minutes in, after the tuning, noise, edges and mismatch rows, and took 19 to 20 minutes each. The faults then took 25 minutes: the two model faults at tt and ss_cold together with the noise and logic faults, 16 minutes, then both at ff_hot, 9 minutes. Run E (commit 6815029), with the same benches, took 69 minutes, every bench about 15 % longer, the unchanged ones too, so the machine's own speed moves CI by several minutes. Run D (commit 53da8e1) had taken 70 minutes, when the converter bench was one 973 ns run that ended 8 minutes after every other bench; cutting it into one run per level (design notes, converter bench split by level) took 2.3 minutes off the benches in run E, since they are bound by the cores rather than by their longest run.
 
 Nearly half of CI's CPU goes to the whole converter: 18 runs of 401 ns in the benches (three levels at three corners in the converter bench, and again in the model bench) and 18 more under the two model faults, each about 6.5 CPU-minutes at tt with the cores free. A run of one level at tt takes 6385 time points and 36804 Newton iterations, about 10.6 ms each, and ngspice's own device code takes 89 % of the CPU (perf). ngspice options moved that cost by a few percent at most (design notes), so CI stays over its 45-minute aim; this is listed in `signoff/pending` (`bench_time`).
 
@@ -131,7 +131,7 @@ Wall times of single benches at tt with `signoff sim`, each with seven to eleven
 | mismatch, one sample | 1.0 min | 145 ns, 50 ps cap in the 25 ns window |
 | model | 7.5 min | its three converter runs, tuning, noise and capture runs at once (below; 28 CPU-minutes; run beside the converter bench alone) |
 | logic | 15 s | Icarus |
-| flow | 16 min in run E | OpenROAD on all cores |
+| flow | 13 min in run F | OpenROAD on all cores |
 
 The mismatch row runs 30 samples, and the tuning bench runs a fourth time at ss_cold and 1.89 V for min_pulse_high_supply.
 
@@ -149,14 +149,14 @@ The model bench (`benches/model.tcl`, a command bench) takes the parameters of `
 
 The parameter file goes to `model.params` in the run folder. Icarus then runs the model with `benches/model_tb.sv`: a -6 dBFS tone at bin 41 of a 16384-count record (about 1.001 MHz) after 1024 clocks for the SNDR; nine tones at bins 33 to 49 (0.81 to 1.20 MHz) with noise and nonlinearity off, each for both rings and for the master alone, for the SQNR gain; and the three DC levels of the converter bench with its timing. The SQNR gain is the mean noise of the nine master-alone records over the mean noise of the nine records with both rings (`sndr::mean_gain`), since one noise-free record's tonal quantisation error moves the gain by about a decibel from tone to tone. `scripts/sndr.tcl` takes the signal bin alone as signal and every other bin up to 5 MHz, DC excluded, as noise and distortion. The agreement is the worst difference of the mean counts over 100 clocks against the converter run, in % of 14 counts. The ring jitter is an estimate, and both the bench and the model say so in their logs.
 
-At tt the SNDR is set by the curve's nonlinearity: the same record gives 54.3 dB with the least-squares line in place of the curve, and 46.4 dB with front-end noise off, so noise, edge delays and the jitter estimate cost little (commit 9631bbe). The SQNR gain misses its 4.5 dB limit at ss_cold: 4.19 dB on bin 41 alone (commit 57a4397), 4.08 dB over the nine tones on run C's fitted parameters, and 4.43 dB over the nine tones in runs D and E, whose edge delays differ from run C's by at most 1.7 ps. `make gain-shift` moves each corner's fitted curve by -12 to +12 MHz and shows the gain swinging between about 3.3 and 8.9 dB with the curve's position in counts (`doc/gain_shift.png`, design notes; `signoff/pending`).
+At tt the SNDR is set by the curve's nonlinearity: the same record gives 54.3 dB with the least-squares line in place of the curve, and 46.4 dB with front-end noise off, so noise, edge delays and the jitter estimate cost little (commit 9631bbe). The SQNR gain misses its 4.5 dB limit at ss_cold: 4.19 dB on bin 41 alone (commit 57a4397), 4.08 dB over the nine tones on run C's fitted parameters, and 4.43 dB over the nine tones in runs D, E and F, whose edge delays differ from run C's by at most 1.7 ps. `make gain-shift` moves each corner's fitted curve by -12 to +12 MHz and shows the gain swinging between about 3.3 and 8.9 dB with the curve's position in counts (`doc/gain_shift.png`, design notes; `signoff/pending`).
 
-| Sub-run | tt, signoff sim | ss_cold, run E | ff_hot, run E |
+| Sub-run | tt, signoff sim | ss_cold, run F | ff_hot, run F |
 |---|---|---|---|
-| converter, three runs of one level | 6.3 to 7.1 min | 21.2 to 22.1 min | 19.0 to 20.0 min |
-| tuning | 4.1 min | 17.3 min | 16.5 min |
-| capture | 2.8 min | 9.5 min | 9.5 min |
-| noise | 1.2 min | 5.0 min | 4.7 min |
-| fits and Icarus (20 records) | 4 s | 6 s | 5 s |
+| converter, three runs of one level | 6.3 to 7.1 min | 18.5 to 19.5 min | 17.7 to 18.5 min |
+| tuning | 4.1 min | 14.7 min | 14.7 min |
+| capture | 2.8 min | 8.8 min | 8.9 min |
+| noise | 1.2 min | 5.0 min | 4.5 min |
+| fits and Icarus (20 records) | 4 s | 5 s | 4 s |
 
-The tt column is `signoff sim signoff/haviq.toml model --corner tt` on commit 6815029, with the converter bench's three runs sharing the cores; the others are the model bench's runs in run E, with the rest of CI on the cores (a load of 11 to 24 on eight). The three converter runs set the bench's wall time.
+The tt column is `signoff sim signoff/haviq.toml model --corner tt` on commit 6815029, with the converter bench's three runs sharing the cores; the others are the model bench's runs in run F, with the rest of CI on the cores. The three converter runs set the bench's wall time.
