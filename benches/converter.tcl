@@ -9,12 +9,18 @@ measure::main {
     foreach name [split $names ,] {
         set table [measure::read_table [measure::data_file $name]]
         set times [measure::column $table time]
+
+        # master crossings, and the clk pin and flip-flop clock edges at vdd/2 for the latency
+        set edges [dict create times $times \
+            master [measure::crossings $times [measure::column $table dm0] 0.0 0.05] \
+            clock_pin [measure::crossings $times [measure::column $table clock] [expr {$vdd / 2.0}] 0.1] \
+            flop_clock [measure::crossings $times [measure::column $table flop_clock] [expr {$vdd / 2.0}] 0.1]]
         foreach window [measure::plateaus $times [measure::column $table level] $settle $start] {
-            lappend runs $table $window
+            lappend runs $table $edges $window
         }
     }
-    if {[llength $runs] != 2 * $levels} {
-        error "converter: $levels input levels expected, [expr {[llength $runs] / 2}] found"
+    if {[llength $runs] != 3 * $levels} {
+        error "converter: $levels input levels expected, [expr {[llength $runs] / 3}] found"
     }
 
     # V-to-I with rings, level shifters, flip-flops with their xor gates, clock buffer
@@ -24,18 +30,13 @@ measure::main {
     set errors {}
     set powers {}
     set figures {}
-    foreach {table window} $runs {
+    foreach {table edges window} $runs {
         lassign $window from end vin
         set to [expr {$from + $cycles * $clock}]
         if {$to > $end} {
             error "converter: the level at vin $vin V holds fewer than $cycles clocks after settling"
         }
-        set times [measure::column $table time]
-        set master [measure::crossings $times [measure::column $table dm0] 0.0 0.05]
-
-        # latency from the clk pin to the flip-flops' clock pins, rising edges at vdd/2
-        set clock_pin [measure::crossings $times [measure::column $table clock] [expr {$vdd / 2.0}] 0.1]
-        set flop_clock [measure::crossings $times [measure::column $table flop_clock] [expr {$vdd / 2.0}] 0.1]
+        dict with edges {}
         lappend latencies {*}[measure::delays $clock_pin $flop_clock 1 $from $to [expr {$clock / 2.0}]]
 
         set count [measure::mean $times [measure::column $table count] $from $to]

@@ -55,6 +55,8 @@ proc runs::start {name command log} {
 
 proc runs::finished {name} {
     variable table
+    variable running
+    variable verbose
     set channel [dict get $table $name channel]
     set output [dict get $table $name output]
     puts -nonewline $output [read $channel]
@@ -69,10 +71,10 @@ proc runs::finished {name} {
     }
     set seconds [expr {([clock milliseconds] - [dict get $table $name started]) / 1000.0}]
     dict set table $name status $status
-    if {$runs::verbose || $status ne "ok"} {
+    if {$verbose || $status ne "ok"} {
         say [format "%s finished in %.0f s wall time, %s" $name $seconds $status]
     }
-    incr ::runs::running -1
+    incr running -1
 }
 
 # waits until fewer than COUNT runs are left going; a run that failed fails the wait
