@@ -238,3 +238,60 @@ C {iopin.sym} -800 60 0 0 {name=p2 lab=vss}
 C {ipin.sym} -800 120 0 0 {name=p3 lab=inp}
 C {ipin.sym} -800 180 0 0 {name=p4 lab=inn}
 C {opin.sym} -800 240 0 0 {name=p5 lab=out}
+T {wire loads at 0.1 fF per um, estimated length beside each; a and b halves alike} -460 880 0 0 0.25 0.25 {}
+C {capa.sym} -400 1000 0 0 {name=Cw_a m=1 value=1.2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -400 970 0 0 {name=lw_a lab=a}
+C {lab_pin.sym} -400 1030 0 0 {name=lw_a_vss lab=vss}
+T {12 um} -380 990 0 0 0.2 0.2 {}
+C {capa.sym} -140 1000 0 0 {name=Cw_b m=1 value=1.2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -140 970 0 0 {name=lw_b lab=b}
+C {lab_pin.sym} -140 1030 0 0 {name=lw_b_vss lab=vss}
+T {12 um} -120 990 0 0 0.2 0.2 {}
+C {capa.sym} 120 1000 0 0 {name=Cw_xa m=1 value=0.2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 120 970 0 0 {name=lw_xa lab=xa}
+C {lab_pin.sym} 120 1030 0 0 {name=lw_xa_vss lab=vss}
+T {1.5 um} 140 990 0 0 0.2 0.2 {}
+C {capa.sym} 380 1000 0 0 {name=Cw_xb m=1 value=0.2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 380 970 0 0 {name=lw_xb lab=xb}
+C {lab_pin.sym} 380 1030 0 0 {name=lw_xb_vss lab=vss}
+T {1.5 um} 400 990 0 0 0.2 0.2 {}
+C {capa.sym} 640 1000 0 0 {name=Cw_m m=1 value=0.8f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 640 970 0 0 {name=lw_m lab=m}
+C {lab_pin.sym} 640 1030 0 0 {name=lw_m_vss lab=vss}
+T {8 um} 660 990 0 0 0.2 0.2 {}
+C {capa.sym} 900 1000 0 0 {name=Cw_mb m=1 value=0.8f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 900 970 0 0 {name=lw_mb lab=mb}
+C {lab_pin.sym} 900 1030 0 0 {name=lw_mb_vss lab=vss}
+T {8 um} 920 990 0 0 0.2 0.2 {}
+C {capa.sym} 1160 1000 0 0 {name=Cw_lm m=1 value=0.1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1160 970 0 0 {name=lw_lm lab=lm}
+C {lab_pin.sym} 1160 1030 0 0 {name=lw_lm_vss lab=vss}
+T {1 um} 1180 990 0 0 0.2 0.2 {}
+C {capa.sym} 1420 1000 0 0 {name=Cw_lmb m=1 value=0.1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1420 970 0 0 {name=lw_lmb lab=lmb}
+C {lab_pin.sym} 1420 1030 0 0 {name=lw_lmb_vss lab=vss}
+T {1 um} 1440 990 0 0 0.2 0.2 {}
+C {capa.sym} -400 1260 0 0 {name=Cw_k m=1 value=0.4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -400 1230 0 0 {name=lw_k lab=k}
+C {lab_pin.sym} -400 1290 0 0 {name=lw_k_vss lab=vss}
+T {4 um} -380 1250 0 0 0.2 0.2 {}
+C {capa.sym} -140 1260 0 0 {name=Cw_bb m=1 value=0.6f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -140 1230 0 0 {name=lw_bb lab=bb}
+C {lab_pin.sym} -140 1290 0 0 {name=lw_bb_vss lab=vss}
+T {6 um} -120 1250 0 0 0.2 0.2 {}
+C {capa.sym} 120 1260 0 0 {name=Cw_ib m=1 value=0.1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 120 1230 0 0 {name=lw_ib lab=ib}
+C {lab_pin.sym} 120 1290 0 0 {name=lw_ib_vss lab=vss}
+T {1 um} 140 1250 0 0 0.2 0.2 {}
+C {capa.sym} 380 1260 0 0 {name=Cw_nb m=1 value=0.1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 380 1230 0 0 {name=lw_nb lab=nb}
+C {lab_pin.sym} 380 1290 0 0 {name=lw_nb_vss lab=vss}
+T {1 um} 400 1250 0 0 0.2 0.2 {}
+C {capa.sym} 640 1260 0 0 {name=Cw_lo m=1 value=0.1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 640 1230 0 0 {name=lw_lo lab=lo}
+C {lab_pin.sym} 640 1290 0 0 {name=lw_lo_vss lab=vss}
+T {1 um} 660 1250 0 0 0.2 0.2 {}
+C {capa.sym} 900 1260 0 0 {name=Cw_so m=1 value=0.2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 900 1230 0 0 {name=lw_so lab=so}
+C {lab_pin.sym} 900 1290 0 0 {name=lw_so_vss lab=vss}
+T {2 um} 920 1250 0 0 0.2 0.2 {}

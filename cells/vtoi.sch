@@ -446,3 +446,100 @@ C {lab_pin.sym} 6160 -500 0 0 {name=l208 lab=en}
 C {lab_pin.sym} 6200 -470 0 1 {name=l209 lab=vss}
 C {lab_pin.sym} 6200 -500 0 1 {name=l210 lab=vss}
 T {minimum inverter} 6250 -525 0 0 0.2 0.2 {}
+T {wire loads at 0.1 fF per um, estimated length beside each} -60 1280 0 0 0.25 0.25 {}
+C {capa.sym} 0 1400 0 0 {name=Cw_ref_knee m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 1370 0 0 {name=lw_ref_knee lab=ref_knee}
+C {lab_pin.sym} 0 1430 0 0 {name=lw_ref_knee_vss lab=vss}
+T {20 um} 20 1390 0 0 0.2 0.2 {}
+C {capa.sym} 260 1400 0 0 {name=Cw_vref m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 260 1370 0 0 {name=lw_vref lab=vref}
+C {lab_pin.sym} 260 1430 0 0 {name=lw_vref_vss lab=vss}
+T {30 um} 280 1390 0 0 0.2 0.2 {}
+C {capa.sym} 520 1400 0 0 {name=Cw_rep_u m=1 value=0.3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 520 1370 0 0 {name=lw_rep_u lab=rep_u}
+C {lab_pin.sym} 520 1430 0 0 {name=lw_rep_u_vss lab=vss}
+T {3 um} 540 1390 0 0 0.2 0.2 {}
+C {capa.sym} 780 1400 0 0 {name=Cw_rep_d m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 780 1370 0 0 {name=lw_rep_d lab=rep_d}
+C {lab_pin.sym} 780 1430 0 0 {name=lw_rep_d_vss lab=vss}
+T {10 um} 800 1390 0 0 0.2 0.2 {}
+C {capa.sym} 1040 1400 0 0 {name=Cw_rep_s m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1040 1370 0 0 {name=lw_rep_s lab=rep_s}
+C {lab_pin.sym} 1040 1430 0 0 {name=lw_rep_s_vss lab=vss}
+T {5 um} 1060 1390 0 0 0.2 0.2 {}
+C {capa.sym} 1300 1400 0 0 {name=Cw_rep_1 m=1 value=0.3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1300 1370 0 0 {name=lw_rep_1 lab=rep_1}
+C {lab_pin.sym} 1300 1430 0 0 {name=lw_rep_1_vss lab=vss}
+T {3 um} 1320 1390 0 0 0.2 0.2 {}
+C {capa.sym} 1560 1400 0 0 {name=Cw_rep_2 m=1 value=0.3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1560 1370 0 0 {name=lw_rep_2 lab=rep_2}
+C {lab_pin.sym} 1560 1430 0 0 {name=lw_rep_2_vss lab=vss}
+T {3 um} 1580 1390 0 0 0.2 0.2 {}
+C {capa.sym} 1820 1400 0 0 {name=Cw_rep_3 m=1 value=0.3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1820 1370 0 0 {name=lw_rep_3 lab=rep_3}
+C {lab_pin.sym} 1820 1430 0 0 {name=lw_rep_3_vss lab=vss}
+T {3 um} 1840 1390 0 0 0.2 0.2 {}
+C {capa.sym} 0 1660 0 0 {name=Cw_inj_g m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 1630 0 0 {name=lw_inj_g lab=inj_g}
+C {lab_pin.sym} 0 1690 0 0 {name=lw_inj_g_vss lab=vss}
+T {100 um} 20 1650 0 0 0.2 0.2 {}
+C {capa.sym} 260 1660 0 0 {name=Cw_inj_u m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 260 1630 0 0 {name=lw_inj_u lab=inj_u}
+C {lab_pin.sym} 260 1690 0 0 {name=lw_inj_u_vss lab=vss}
+T {10 um} 280 1650 0 0 0.2 0.2 {}
+C {capa.sym} 520 1660 0 0 {name=Cw_source_in m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 520 1630 0 0 {name=lw_source_in lab=source_in}
+C {lab_pin.sym} 520 1690 0 0 {name=lw_source_in_vss lab=vss}
+T {20 um} 540 1650 0 0 0.2 0.2 {}
+C {capa.sym} 780 1660 0 0 {name=Cw_drain_in m=1 value=0.8f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 780 1630 0 0 {name=lw_drain_in lab=drain_in}
+C {lab_pin.sym} 780 1690 0 0 {name=lw_drain_in_vss lab=vss}
+T {8 um} 800 1650 0 0 0.2 0.2 {}
+C {capa.sym} 1040 1660 0 0 {name=Cw_mgate m=1 value=8f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1040 1630 0 0 {name=lw_mgate lab=mgate}
+C {lab_pin.sym} 1040 1690 0 0 {name=lw_mgate_vss lab=vss}
+T {80 um} 1060 1650 0 0 0.2 0.2 {}
+C {capa.sym} 1300 1660 0 0 {name=Cw_clamp m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1300 1630 0 0 {name=lw_clamp lab=clamp}
+C {lab_pin.sym} 1300 1690 0 0 {name=lw_clamp_vss lab=vss}
+T {30 um} 1320 1650 0 0 0.2 0.2 {}
+C {capa.sym} 1560 1660 0 0 {name=Cw_floor_d m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1560 1630 0 0 {name=lw_floor_d lab=floor_d}
+C {lab_pin.sym} 1560 1690 0 0 {name=lw_floor_d_vss lab=vss}
+T {10 um} 1580 1650 0 0 0.2 0.2 {}
+C {capa.sym} 1820 1660 0 0 {name=Cw_floor_g m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1820 1630 0 0 {name=lw_floor_g lab=floor_g}
+C {lab_pin.sym} 1820 1690 0 0 {name=lw_floor_g_vss lab=vss}
+T {40 um} 1840 1650 0 0 0.2 0.2 {}
+C {capa.sym} 0 1920 0 0 {name=Cw_knee_g m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 1890 0 0 {name=lw_knee_g lab=knee_g}
+C {lab_pin.sym} 0 1950 0 0 {name=lw_knee_g_vss lab=vss}
+T {100 um} 20 1910 0 0 0.2 0.2 {}
+C {capa.sym} 260 1920 0 0 {name=Cw_knee_d m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 260 1890 0 0 {name=lw_knee_d lab=knee_d}
+C {lab_pin.sym} 260 1950 0 0 {name=lw_knee_d_vss lab=vss}
+T {5 um} 280 1910 0 0 0.2 0.2 {}
+C {capa.sym} 520 1920 0 0 {name=Cw_knee_a m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 520 1890 0 0 {name=lw_knee_a lab=knee_a}
+C {lab_pin.sym} 520 1950 0 0 {name=lw_knee_a_vss lab=vss}
+T {5 um} 540 1910 0 0 0.2 0.2 {}
+C {capa.sym} 780 1920 0 0 {name=Cw_knee_b m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 780 1890 0 0 {name=lw_knee_b lab=knee_b}
+C {lab_pin.sym} 780 1950 0 0 {name=lw_knee_b_vss lab=vss}
+T {5 um} 800 1910 0 0 0.2 0.2 {}
+C {capa.sym} 1040 1920 0 0 {name=Cw_knee_t m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1040 1890 0 0 {name=lw_knee_t lab=knee_t}
+C {lab_pin.sym} 1040 1950 0 0 {name=lw_knee_t_vss lab=vss}
+T {10 um} 1060 1910 0 0 0.2 0.2 {}
+C {capa.sym} 1300 1920 0 0 {name=Cw_tail_u m=1 value=0.3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1300 1890 0 0 {name=lw_tail_u lab=tail_u}
+C {lab_pin.sym} 1300 1950 0 0 {name=lw_tail_u_vss lab=vss}
+T {3 um} 1320 1910 0 0 0.2 0.2 {}
+C {capa.sym} 1560 1920 0 0 {name=Cw_tail_g m=1 value=0.8f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1560 1890 0 0 {name=lw_tail_g lab=tail_g}
+C {lab_pin.sym} 1560 1950 0 0 {name=lw_tail_g_vss lab=vss}
+T {8 um} 1580 1910 0 0 0.2 0.2 {}
+C {capa.sym} 1820 1920 0 0 {name=Cw_tail_f m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1820 1890 0 0 {name=lw_tail_f lab=tail_f}
+C {lab_pin.sym} 1820 1950 0 0 {name=lw_tail_f_vss lab=vss}
+T {30 um} 1840 1910 0 0 0.2 0.2 {}
