@@ -184,6 +184,29 @@ Clock tree
 Power over the limit
    The whole converter took 1.98 mW at tt with vin at 1.1 V (the worst level), against the 1.8 mW row: 0.67 mW from vdda (the V-to-I converter about 0.39 mW with its replica, injection and knee tail, the rings 0.26 mW) and 1.31 mW from vddd. This was the first recorded attempt on the power row. The second attempt redrew the level shifter, whose 14 copies then took 0.146 mW instead of 0.181 mW with recorded tt ring waveforms played into them, but the converter bench at tt still gives 1.99 mW (vdda 0.67 mW, vddd 1.32 mW), because the rings run 0.7 % faster on the lighter load and the flip-flops, gates and clock buffer dominate vddd. The clock buffer alone offers 46 uW: a clkbuf_4 in place of the clkbuf_16 takes 296 uW against 342 uW with the 28 flip-flops clocked and their data still, at 214 ps instead of 122 ps of latency (one clock tree deck at tt). The row stays open.
 
+Level shifter and V-to-I converter without wire loads
+   Both cells were simulated from bare schematics, and the level shifter held no capacitor at all, although its internal nodes are held by weak hvt pull-ups (W = 0.42 um) and one node floats until the next edge. Every internal net of both cells now carries its estimated wire at 0.1 fF per um, with the length written beside each capacitor in the schematic: 14 nets and 6.1 fF in a shifter (a and b 12 um each, m and mb 8 um, bb 6 um, the rest 1 to 4 um), 24 nets and 56 fF in the converter (mgate 80 um, both filter gates 100 um, the rest 3 to 40 um). The ring pins, the ring supplies and the shifter outputs already carried their wires (spice/ring_wires.spice, spice/sampler.spice). Figures before (commit 375fac6) and after (commit 80b4c3d), each from ``signoff run signoff/haviq.toml --only spec`` in a worktree of its own with the model, logic and flow benches left out of the configuration:
+
+   ==================================  =======================  =======================
+   Figure (tt, ss_cold, ff_hot)        Before                   After
+   ==================================  =======================  =======================
+   min_pulse at ss_cold and 1.89 V     5.537 ns                 5.568 ns
+   edges.sampled_error_pct             2.845, 5.521, 1.208 %    1.273, 2.315, 1.563 %
+   edges.error_pct                     1.055, 1.156, 0.878 %    1.053, 1.153, 0.882 %
+   tuning.min_pulse_ns                 4.901, 5.087, 5.294      4.912, 5.117, 5.286
+   tuning.span_mhz                     77.24, 75.30, 71.04      77.28, 75.33, 71.12
+   tuning.linearity_pct                0.318, 0.162, 0.236      0.323, 0.159, 0.238
+   noise.vin_uvrms                     34.03, 33.05, 38.10      34.03, 33.05, 38.10
+   overrange.fmax_mhz                  137.50, 120.47, 122.67   137.58, 120.51, 122.78
+   startup.settle_ns                   74.0, 80.5, 58.5         74.1, 80.5, 58.3
+   mismatch sigma (tt, 30 samples)     0.4446 %                 0.4440 %
+   converter.code_error_pct            0.037, 0.053, 0.013 %    0.038, 0.057, 0.014 %
+   converter.power_mw                  1.8634, 1.5530, 2.2878   1.8853, 1.5724, 2.3165
+   level shifters at 1.1 V             0.133, 0.110, 0.185 mW   0.155, 0.129, 0.214 mW
+   ==================================  =======================  =======================
+
+   The sampled edge figure, which no row holds, moved most: the worst slave edge at the shifter outputs went from 5.52 % to 2.31 % of the spacing at ss_cold. One percent of the spacing is 3.7 ps there at 1.1 V, so a change of about 12 ps in the shifters' rise/fall difference accounts for it; the cause inside the cell was not isolated further. The shifters take 22 uW more at tt with vin at 1.1 V, in line with 6.1 fF switched once a ring period at 101 MHz (at most 28 uW for 14 shifters), so power at tt went from 1.863 mW to 1.885 mW. Everything else moved by far less than a tenth of its limit. The converter's wires load gates of 30 to 300 um2 and filter nodes of picofarads, so they moved nothing that a row holds.
+
 Logic
 -----
 

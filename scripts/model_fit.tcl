@@ -102,6 +102,37 @@ proc fit::noise_deck {text} {
     return [join $result \n]
 }
 
+# A row of FLOPS flip-flops on one clock, whose data edges move from FIRST to
+# FIRST + (FLOPS - 1) STEP about the clock edge, for the capture offsets
+proc fit::capture_deck {header netlist flops first step} {
+    set lines [list "* haviq capture: data edges across the clock edge at $flops flip-flops" \
+        ".option klu" ".include $header" ".include $netlist" "" \
+        "vddd vddd 0 {vdd}" \
+        "* clock through 50 ohm, 100 ps edges, rising at 0.65, 3.15 and 5.65 ns" \
+        "vclk clock_source 0 pulse(0 {vdd} 0.6n 100p 100p 1.15n 2.5n)" \
+        "rclk clock_source clk 50" \
+        "* each data pin rises about 3.15 ns and falls about 5.65 ns, 80 ps ramps through 1 kohm" ]
+    set saves {v(clk)}
+    set vectors {clock}
+    set lets {"let clock = v(clk)"}
+    for {set k 0} {$k < $flops} {incr k} {
+        set offset [expr {$first + $k * $step}]
+        set rise [expr {3.15e-9 + $offset - 40e-12}]
+        set fall [expr {5.65e-9 + $offset - 40e-12}]
+        lappend lines \
+            [format "vd%d data_source%d 0 pwl(0 0 %.4e 0 %.4e {vdd} %.4e {vdd} %.4e 0)" $k $k $rise [expr {$rise + 80e-12}] $fall [expr {$fall + 80e-12}]] \
+            "rd$k data_source$k d$k 1k" \
+            "xf$k clk d$k 0 0 vddd vddd q$k sky130_fd_sc_hd__dfxtp_1" \
+            "cq$k q$k 0 7f"
+        lappend saves v(d$k) v(q$k)
+        lappend vectors d$k q$k
+        lappend lets "let d$k = v(d$k)" "let q$k = v(q$k)"
+    }
+    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "save [join $saves]" "tran 1p 7.6n 0 2p" {*}$lets "wrdata capture.dat [join $vectors]" ".endc" ".end"
+    join $lines \n
+}
+
 # "name = value" lines of a run's output, as a dict; a measure's trailing
 # from= and to= are ignored
 proc fit::figures {text} {
@@ -428,4 +459,19 @@ proc fit::parameters {fs curve edges capture noise jitter} {
         }
     }
     return [join $lines \n]\n
+}
+
+# agreement
+
+# Worst difference of the model's mean counts against the transistors', in % of the
+# 14 counts of full scale, over the count figures NAMES of both runs' outputs
+proc fit::agreement {transistors model names} {
+    if {[llength $names] == 0} {
+        error "fit: no level to compare"
+    }
+    set differences {}
+    foreach name $names {
+        lappend differences [expr {100.0 * ([fit::figure $model $name] - [fit::figure $transistors $name]) / 14.0}]
+    }
+    expr {abs([measure::worst $differences])}
 }

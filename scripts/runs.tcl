@@ -169,3 +169,121 @@ proc runs::level_figures {root tags} {
     }
     return $output
 }
+
+# The model's block runs at a corner: the tuning sweep (curve, edge delays, ring
+# current), the noise bench (front-end density, ring supply) and a row of flip-flops
+# (capture offsets). The converter bench runs them beside its level runs for the
+# agreement, and the model bench alone for its tone records.
+namespace eval runs {
+    variable fit_runs {tuning noise capture}
+    variable tuning_start 140e-9
+    variable tuning_settle 35e-9
+    variable edge_level 0.9
+    # data edges from 250 ps before to 50 ps after the clock edge
+    variable capture_flops 61
+    variable capture_first -250e-12
+    variable capture_step 5e-12
+    # Characteristic voltage of the ring inverters in the phase-noise formula,
+    # (V_GS - V_T) / gamma for long-channel devices, with V_GS the ring supply. The
+    # threshold and gamma are assumed values, which is one reason the jitter term
+    # is an estimate.
+    variable assumed_threshold 0.4
+    variable assumed_gamma [expr {2.0 / 3.0}]
+}
+
+# writes the decks of the fit runs and returns their names
+proc runs::fit_decks {root header netlist} {
+    variable fit_runs
+    variable capture_flops
+    variable capture_first
+    variable capture_step
+    set benches [file join $root benches]
+    foreach name {tuning noise} {
+        set text [fit::deck [read_file [file join $benches $name.sp]] $benches $header $netlist $root]
+        if {$name eq "noise"} {
+            set text [fit::noise_deck $text]
+        }
+        write_file $name.sp $text
+    }
+    write_file capture.sp [fit::capture_deck $header $netlist $capture_flops $capture_first $capture_step]
+    foreach file {tuning.dat capture.dat noise_0v70.dat noise_0v90.dat noise_1v10.dat} {
+        file delete $file
+    }
+    return $fit_runs
+}
+
+# checks the fit runs, once they have ended, and writes their fits to model.params
+proc runs::fit_parameters {fs vdd temperature} {
+    variable tuning_start
+    variable tuning_settle
+    variable edge_level
+    variable capture_flops
+    variable assumed_threshold
+    variable assumed_gamma
+    check_run tuning.log tuning.dat
+    set noise_log [check_run noise.log {}]
+    check_run capture.log capture.dat
+
+    # curve and edges
+    set table [measure::read_table tuning.dat]
+    set curve [fit::curve $table $tuning_start $tuning_settle 9]
+    lassign [fit::window $table $tuning_start $tuning_settle $edge_level] from to
+    set times [measure::column $table time]
+    set master [measure::crossings $times [measure::column $table dm0] 0.0 0.05]
+    set phases {}
+    for {set phase 0} {$phase < 14} {incr phase} {
+        lappend phases [measure::crossings $times [measure::column $table d$phase] [expr {$vdd / 2.0}] 0.1]
+    }
+    set edges [fit::edges $master $phases $from $to]
+    set frequency [measure::frequency $master $from $to]
+    set current [measure::mean $times [measure::column $table im] $from $to]
+    unset table times
+
+    # capture offsets
+    set table [measure::read_table capture.dat]
+    set capture [fit::capture \
+        [fit::capture_runs $table $capture_flops 1 3.15e-9 $vdd] \
+        [fit::capture_runs $table $capture_flops -1 5.65e-9 $vdd]]
+    unset table
+
+    # front-end noise at the worst level
+    set noise_figures [fit::figures $noise_log]
+    set worst {}
+    foreach level {0v70 0v90 1v10} {
+        set total [fit::figure $noise_figures noise_${level}_uvrms]
+        if {$worst eq {} || $total > $worst_total} {
+            set worst $level
+            set worst_total $total
+        }
+    }
+    set noise [fit::noise {*}[fit::noise_table noise_$worst.dat]]
+    say [format "front-end noise fitted at vin %s (%.2f uVrms): white %.3e V^2/Hz, flicker %.3e V^2" $worst $worst_total {*}$noise]
+
+    # ring jitter estimate
+    set supply [fit::figure $noise_figures ring_m_[string map {. v} [format %.2f $edge_level]]]
+    set characteristic [expr {($supply - $assumed_threshold) / $assumed_gamma}]
+    set power [expr {$current * $supply}]
+    set jitter [fit::jitter $power $frequency $supply $characteristic $temperature]
+    say [format "ring at vin %.2f V: %.4g MHz, %.4g uA, supply %.4g V, %.4g uW; jitter estimate %.3e Hz^2/Hz" \
+        $edge_level [expr {$frequency / 1e6}] [expr {$current * 1e6}] $supply [expr {$power * 1e6}] $jitter]
+
+    write_file model.params [fit::parameters $fs $curve $edges $capture $noise $jitter]
+}
+
+# compiles haviq_model with its bench and returns the command that runs it on model.params
+proc runs::model_command {root seed} {
+    variable label
+    set sources [list [file join $root model haviq_model.sv] [file join $root benches model_tb.sv]]
+    if {[catch {exec iverilog -g2012 -o model.vvp {*}$sources 2>@1} output]} {
+        error "$label: iverilog failed: $output"
+    }
+    list vvp -n model.vvp +params=model.params +seed=$seed
+}
+
+# the sign-off seed, or 1 where the run has none
+proc runs::seed {} {
+    if {[info exists ::env(SIGNOFF_SEED)] && [string is integer -strict $::env(SIGNOFF_SEED)]} {
+        return $::env(SIGNOFF_SEED)
+    }
+    return 1
+}

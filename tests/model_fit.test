@@ -295,4 +295,26 @@ test parameters-edges {27 edges fail} -body {
     fit::parameters 400e6 {{0.7 2e7}} [lrepeat 27 {0 0.0 r}] {0 0} {1e-16 0} 1
 } -returnCodes error -result {fit: 28 edges expected, 27 given}
 
+# agreement
+
+test agreement-worst {the largest difference in % of 14 counts, whichever level holds it} -body {
+    set transistors {count_0v70 1.68 count_0v90 4.40 count_1v10 7.09}
+    set names {count_0v70 count_0v90 count_1v10}
+    list [near [fit::agreement $transistors {count_0v70 1.75 count_0v90 4.40 count_1v10 7.02} $names] 0.5 1e-9] \
+        [near [fit::agreement $transistors {count_0v70 1.68 count_0v90 4.33 count_1v10 7.23} $names] 1.0 1e-9]
+} -result {1 1}
+
+test agreement-sign {a model that counts low reads as far off as one that counts high} -body {
+    list [near [fit::agreement {count_0v90 4.4} {count_0v90 4.54} count_0v90] 1.0 1e-9] \
+        [near [fit::agreement {count_0v90 4.4} {count_0v90 4.26} count_0v90] 1.0 1e-9]
+} -result {1 1}
+
+test agreement-missing {a level the model did not print fails} -body {
+    fit::agreement {count_0v70 1.68 count_0v90 4.40} {count_0v70 1.68} {count_0v70 count_0v90}
+} -returnCodes error -result {fit: the run printed no count_0v90}
+
+test agreement-none {no level fails} -body {
+    fit::agreement {} {} {}
+} -returnCodes error -result {fit: no level to compare}
+
 cleanupTests
