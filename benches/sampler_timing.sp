@@ -44,12 +44,18 @@ ctoggle13 toggle13 0 12f
 .control
 set num_threads=1
 save v(vddd) v(clk) v(xsamplers.ck) v(xsamplers.xmaster0.now) v(xsamplers.xmaster0.last) v(toggle0)
-tran 10p 14.5n
+* the last toggle edge lands near 14.9 ns at ss_cold
+tran 10p 15.5n
 let half = v(vddd)[0] / 2
+let low = v(vddd)[0] * 0.2
+let high = v(vddd)[0] * 0.8
 
 * clock edges at 5.65, 8.15, 10.65 and 13.15 ns: the first flip-flop rises, the second
 * follows, the first falls, the second follows; each toggle edge is timed from the
 * flip-flop output that moved
+* clock slew at the flip-flops' clock pins, 20 % to 80 % of the supply
+meas tran clock_rise trig v(xsamplers.ck) val=$&low td=5.5n rise=1 targ v(xsamplers.ck) val=$&high td=5.5n rise=1
+meas tran clock_fall trig v(xsamplers.ck) val=$&high td=5.5n fall=1 targ v(xsamplers.ck) val=$&low td=5.5n fall=1
 meas tran latency trig v(clk) val=$&half td=5.5n rise=1 targ v(xsamplers.ck) val=$&half td=5.5n rise=1
 meas tran first_rise trig v(xsamplers.ck) val=$&half td=5.5n rise=1 targ v(xsamplers.xmaster0.now) val=$&half td=5.5n rise=1
 meas tran second_rise trig v(xsamplers.ck) val=$&half td=8n rise=1 targ v(xsamplers.xmaster0.last) val=$&half td=8n rise=1
@@ -61,6 +67,8 @@ meas tran xor_first_fall trig v(xsamplers.xmaster0.now) val=$&half td=10.5n fall
 meas tran xor_second_fall trig v(xsamplers.xmaster0.last) val=$&half td=13n fall=1 targ v(toggle0) val=$&half td=13n fall=1
 
 let latency_ps = latency * 1e12
+let clock_rise_ps = clock_rise * 1e12
+let clock_fall_ps = clock_fall * 1e12
 let clk_to_q_first_rise_ps = first_rise * 1e12
 let clk_to_q_first_fall_ps = first_fall * 1e12
 let clk_to_q_second_rise_ps = second_rise * 1e12
@@ -69,7 +77,7 @@ let xor_first_rise_ps = xor_first_rise * 1e12
 let xor_first_fall_ps = xor_first_fall * 1e12
 let xor_second_rise_ps = xor_second_rise * 1e12
 let xor_second_fall_ps = xor_second_fall * 1e12
-print latency_ps
+print latency_ps clock_rise_ps clock_fall_ps
 print clk_to_q_first_rise_ps clk_to_q_first_fall_ps clk_to_q_second_rise_ps clk_to_q_second_fall_ps
 print xor_first_rise_ps xor_first_fall_ps xor_second_rise_ps xor_second_fall_ps
 .endc
