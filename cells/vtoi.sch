@@ -13,31 +13,31 @@ C {opin.sym} -600 -400 0 0 {name=p6 lab=hold}
 C {opin.sym} -600 -360 0 0 {name=p7 lab=iring_m}
 C {opin.sym} -600 -320 0 0 {name=p8 lab=iring_s}
 T {reference, always biased} -200 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -500 0 0 {name=Rref1 W=0.35 L=228 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -500 0 0 {name=Rref1 W=0.35 L=355.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -530 0 1 {name=l1 lab=vdda}
 C {lab_pin.sym} 0 -470 0 1 {name=l2 lab=ref_knee}
 C {lab_pin.sym} -20 -500 0 0 {name=l3 lab=vss}
-T {600 in all, about 3 uA: knee reference at 0.62 vdda} 70 -525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=Rref2 W=0.35 L=157 model=res_high_po spiceprefix=X mult=1}
+T {900 in all, about 2 uA: knee reference at 0.605 vdda} 70 -525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=Rref2 W=0.35 L=217 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -430 0 1 {name=l4 lab=ref_knee}
 C {lab_pin.sym} 0 -370 0 1 {name=l5 lab=vref}
 C {lab_pin.sym} -20 -400 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=Rref3 W=0.35 L=215 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=Rref3 W=0.35 L=327.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -230 0 1 {name=l7 lab=vref}
 C {lab_pin.sym} 0 -170 0 1 {name=l8 lab=vss}
 C {lab_pin.sym} -20 -200 0 0 {name=l9 lab=vss}
-T {vref = 0.358 vdda: enough current in Min at 0.7 V to keep its 1/gm off the bottom step} 70 -225 0 0 0.2 0.2 {}
+T {vref = 0.364 vdda: enough current in Min at 0.7 V to keep its 1/gm off the bottom step} 70 -225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cref W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l10 lab=vref}
 C {lab_pin.sym} 0 30 0 1 {name=l11 lab=vss}
 T {0.8 pF, keeps the replica gate quiet} 70 -25 0 0 0.2 0.2 {}
-T {threshold replica at quarter scale, always biased} 700 -900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 -800 0 0 {name=Rrd W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+T {threshold replica at eighth scale, always biased} 700 -900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 -800 0 0 {name=Rrd W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -830 0 1 {name=l12 lab=vdda}
 C {lab_pin.sym} 800 -770 0 1 {name=l13 lab=rep_u}
 C {lab_pin.sym} 780 -800 0 0 {name=l14 lab=vss}
-T {40k, matches one injection unit} 870 -825 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -700 0 0 {name=Mrd L=2 W=8 nf=1 mult=1
+T {80k: Mrd is one eighth of Minj} 870 -825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -700 0 0 {name=Mrd L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -45,8 +45,8 @@ C {lab_pin.sym} 800 -730 0 1 {name=l15 lab=rep_u}
 C {lab_pin.sym} 800 -670 0 1 {name=l16 lab=rep_d}
 C {lab_pin.sym} 760 -700 0 0 {name=l17 lab=rep_d}
 C {lab_pin.sym} 800 -700 0 1 {name=l18 lab=vdda}
-T {W=8 L=2: keeps rep_d above 0.55 V at ff_hot (11 uA)} 850 -725 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 -500 0 0 {name=Mrep L=0.5 W=10 nf=2 mult=1
+T {W=4 L=2: rep_d at 0.47 V at ff_hot (8 uA) keeps Mrep saturated} 850 -725 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 -500 0 0 {name=Mrep L=0.5 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -54,21 +54,21 @@ C {lab_pin.sym} 800 -530 0 1 {name=l19 lab=rep_d}
 C {lab_pin.sym} 760 -500 0 0 {name=l20 lab=vref}
 C {lab_pin.sym} 800 -470 0 1 {name=l21 lab=rep_s}
 C {lab_pin.sym} 800 -500 0 1 {name=l22 lab=vss}
-T {two fingers of Min} 850 -525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 -400 0 0 {name=Rrep1 W=1.41 L=10.5 model=res_high_po spiceprefix=X mult=1}
+T {one finger of Min} 850 -525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 -400 0 0 {name=Rrep1 W=1.41 L=22.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -430 0 1 {name=l23 lab=rep_s}
 C {lab_pin.sym} 800 -370 0 1 {name=l24 lab=rep_1}
 C {lab_pin.sym} 780 -400 0 0 {name=l25 lab=vss}
-T {four 10.5 um units, shorter than Rs: sets the injection against vref} 870 -425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 -300 0 0 {name=Rrep2 W=1.41 L=10.5 model=res_high_po spiceprefix=X mult=1}
+T {four 22.5 um units, about 8 Rs: sets the injection against vref} 870 -425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 -300 0 0 {name=Rrep2 W=1.41 L=22.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -330 0 1 {name=l26 lab=rep_1}
 C {lab_pin.sym} 800 -270 0 1 {name=l27 lab=rep_2}
 C {lab_pin.sym} 780 -300 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 -200 0 0 {name=Rrep3 W=1.41 L=10.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 -200 0 0 {name=Rrep3 W=1.41 L=22.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -230 0 1 {name=l29 lab=rep_2}
 C {lab_pin.sym} 800 -170 0 1 {name=l30 lab=rep_3}
 C {lab_pin.sym} 780 -200 0 0 {name=l31 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 -100 0 0 {name=Rrep4 W=1.41 L=10.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 -100 0 0 {name=Rrep4 W=1.41 L=22.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -130 0 1 {name=l32 lab=rep_3}
 C {lab_pin.sym} 800 -70 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 780 -100 0 0 {name=l34 lab=vss}
@@ -115,7 +115,7 @@ C {sky130_fd_pr/res_high_po.sym} 1600 -300 0 0 {name=Rinj1 W=0.35 L=40 model=res
 C {lab_pin.sym} 1600 -330 0 1 {name=l54 lab=vdda}
 C {lab_pin.sym} 1600 -270 0 1 {name=l55 lab=inj_u}
 C {lab_pin.sym} 1580 -300 0 0 {name=l56 lab=vss}
-T {four units of Rrd} 1670 -325 0 0 0.2 0.2 {}
+T {four 40k units, Rrd / 8 in all} 1670 -325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1820 -300 0 0 {name=Rinj2 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1820 -330 0 1 {name=l57 lab=vdda}
 C {lab_pin.sym} 1820 -270 0 1 {name=l58 lab=inj_u}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 1600 -180 0 1 {name=l66 lab=inj_u}
 C {lab_pin.sym} 1600 -120 0 1 {name=l67 lab=source_in}
 C {lab_pin.sym} 1560 -150 0 0 {name=l68 lab=inj_g}
 C {lab_pin.sym} 1600 -150 0 1 {name=l69 lab=vdda}
-T {four Mrd units, degenerated: over 1 V of headroom at source_in} 1650 -175 0 0 0.2 0.2 {}
+T {eight Mrd units, degenerated: over 1 V of headroom at source_in} 1650 -175 0 0 0.2 0.2 {}
 T {input branch} 2500 -900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2580 -700 0 0 {name=Men L=0.15 W=40 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -200,7 +200,7 @@ C {lab_pin.sym} 3500 -100 0 1 {name=l96 lab=vdda}
 T {shuts the mirror while en is low} 3550 -125 0 0 0.2 0.2 {}
 T {clamp: excess above 200 uA diode current is taken back from each ring} 4300 -940 0 0 0.2 0.2 {}
 T {feed-forward, costs no headroom and adds no noise below the clamp} 4300 -900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4380 -700 0 0 {name=Mcopy L=3 W=2.75 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4380 -700 0 0 {name=Mcopy L=3 W=0.69 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -208,8 +208,8 @@ C {lab_pin.sym} 4400 -730 0 1 {name=l97 lab=vdda}
 C {lab_pin.sym} 4400 -670 0 1 {name=l98 lab=clamp}
 C {lab_pin.sym} 4360 -700 0 0 {name=l99 lab=mgate}
 C {lab_pin.sym} 4400 -700 0 1 {name=l100 lab=vdda}
-T {one diode finger, 1/16 of the diode} 4450 -725 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4380 -500 0 0 {name=Mcref L=4 W=5 nf=5 mult=1
+T {a quarter diode finger, 1/64 of the diode} 4450 -725 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4380 -500 0 0 {name=Mcref L=4 W=1.25 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -217,8 +217,8 @@ C {lab_pin.sym} 4400 -530 0 1 {name=l101 lab=clamp}
 C {lab_pin.sym} 4360 -500 0 0 {name=l102 lab=ibias}
 C {lab_pin.sym} 4400 -470 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 4400 -500 0 1 {name=l104 lab=vss}
-T {12.5 uA = 200 uA / 16} 4450 -525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4380 -300 0 0 {name=Mcd L=1 W=2 nf=1 mult=1
+T {3.125 uA = 200 uA / 64} 4450 -525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4380 -300 0 0 {name=Mcd L=1 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -226,7 +226,7 @@ C {lab_pin.sym} 4400 -330 0 1 {name=l105 lab=clamp}
 C {lab_pin.sym} 4360 -300 0 0 {name=l106 lab=clamp}
 C {lab_pin.sym} 4400 -270 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 4400 -300 0 1 {name=l108 lab=vss}
-T {carries the excess / 16} 4450 -325 0 0 0.2 0.2 {}
+T {carries the excess / 64} 4450 -325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4380 -100 0 0 {name=Mcm L=1 W=16 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -235,7 +235,7 @@ C {lab_pin.sym} 4400 -130 0 1 {name=l109 lab=iring_m}
 C {lab_pin.sym} 4360 -100 0 0 {name=l110 lab=clamp}
 C {lab_pin.sym} 4400 -70 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 4400 -100 0 1 {name=l112 lab=vss}
-T {8x Mcd: half the excess} 4450 -125 0 0 0.2 0.2 {}
+T {32x Mcd: half the excess} 4450 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4380 100 0 0 {name=Mcs L=1 W=16 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -244,7 +244,7 @@ C {lab_pin.sym} 4400 70 0 1 {name=l113 lab=iring_s}
 C {lab_pin.sym} 4360 100 0 0 {name=l114 lab=clamp}
 C {lab_pin.sym} 4400 130 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 4400 100 0 1 {name=l116 lab=vss}
-T {8x Mcd: half the excess} 4450 75 0 0 0.2 0.2 {}
+T {32x Mcd: half the excess} 4450 75 0 0 0.2 0.2 {}
 T {bias and ring floor, never switched} 5200 -900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5280 -700 0 0 {name=Mbias L=4 W=4 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -255,7 +255,7 @@ C {lab_pin.sym} 5260 -700 0 0 {name=l118 lab=ibias}
 C {lab_pin.sym} 5300 -670 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 5300 -700 0 1 {name=l120 lab=vss}
 T {four 2.5 uA units} 5350 -725 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5280 -500 0 0 {name=Mfref L=4 W=2 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 5280 -500 0 0 {name=Mfref L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -263,7 +263,7 @@ C {lab_pin.sym} 5300 -530 0 1 {name=l121 lab=floor_d}
 C {lab_pin.sym} 5260 -500 0 0 {name=l122 lab=ibias}
 C {lab_pin.sym} 5300 -470 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 5300 -500 0 1 {name=l124 lab=vss}
-T {5 uA} 5350 -525 0 0 0.2 0.2 {}
+T {2.5 uA} 5350 -525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5280 -300 0 0 {name=Mfd L=8 W=5 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -272,7 +272,7 @@ C {lab_pin.sym} 5300 -330 0 1 {name=l125 lab=vdda}
 C {lab_pin.sym} 5300 -270 0 1 {name=l126 lab=floor_d}
 C {lab_pin.sym} 5260 -300 0 0 {name=l127 lab=floor_d}
 C {lab_pin.sym} 5300 -300 0 1 {name=l128 lab=vdda}
-T {five 1 uA units, L=8 keeps floor gm low} 5350 -325 0 0 0.2 0.2 {}
+T {five 0.5 uA units, L=8 keeps floor gm low} 5350 -325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5300 -100 0 0 {name=Rff W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5300 -130 0 1 {name=l129 lab=floor_d}
 C {lab_pin.sym} 5300 -70 0 1 {name=l130 lab=floor_g}
@@ -287,7 +287,7 @@ C {lab_pin.sym} 5300 130 0 1 {name=l133 lab=vdda}
 C {lab_pin.sym} 5260 100 0 0 {name=l134 lab=floor_g}
 C {lab_pin.sym} 5300 100 0 1 {name=l135 lab=vdda}
 T {MOS cap 3 pF} 5350 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5280 300 0 0 {name=Mfm L=8 W=2 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5280 300 0 0 {name=Mfm L=8 W=4 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -295,8 +295,8 @@ C {lab_pin.sym} 5300 270 0 1 {name=l136 lab=vdda}
 C {lab_pin.sym} 5300 330 0 1 {name=l137 lab=iring_m}
 C {lab_pin.sym} 5260 300 0 0 {name=l138 lab=floor_g}
 C {lab_pin.sym} 5300 300 0 1 {name=l139 lab=vdda}
-T {2 uA floor} 5350 275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5280 500 0 0 {name=Mfs L=8 W=2 nf=2 mult=1
+T {2 uA floor, four Mfd units} 5350 275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5280 500 0 0 {name=Mfs L=8 W=4 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -304,7 +304,7 @@ C {lab_pin.sym} 5300 470 0 1 {name=l140 lab=vdda}
 C {lab_pin.sym} 5300 530 0 1 {name=l141 lab=iring_s}
 C {lab_pin.sym} 5260 500 0 0 {name=l142 lab=floor_g}
 C {lab_pin.sym} 5300 500 0 1 {name=l143 lab=vdda}
-T {2 uA floor} 5350 475 0 0 0.2 0.2 {}
+T {2 uA floor, four Mfd units} 5350 475 0 0 0.2 0.2 {}
 T {knee pair: adds current from about 0.95 V up, against the compression of the rings} 7000 -940 0 0 0.2 0.2 {}
 T {knee set by the ladder, threshold cancelled in the pair, tail follows the replica} 7000 -900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 8120 -800 0 0 {name=Rk W=0.35 L=2400 model=res_high_po spiceprefix=X mult=1}
@@ -381,7 +381,7 @@ C {sky130_fd_pr/res_high_po.sym} 8120 -200 0 0 {name=Rkb W=1.41 L=4 model=res_hi
 C {lab_pin.sym} 8120 -230 0 1 {name=l178 lab=knee_b}
 C {lab_pin.sym} 8120 -170 0 1 {name=l179 lab=knee_t}
 C {lab_pin.sym} 8100 -200 0 0 {name=l180 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 7080 -200 0 0 {name=Mkt L=4 W=5.5 nf=10 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 7080 -200 0 0 {name=Mkt L=4 W=4.4 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -389,13 +389,13 @@ C {lab_pin.sym} 7100 -230 0 1 {name=l181 lab=knee_t}
 C {lab_pin.sym} 7060 -200 0 0 {name=l182 lab=tail_f}
 C {lab_pin.sym} 7100 -170 0 1 {name=l183 lab=vss}
 C {lab_pin.sym} 7100 -200 0 1 {name=l184 lab=vss}
-T {2.75x Mtd: tail 16 uA at tt, bend for the drawn core} 7150 -225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 9120 -500 0 0 {name=Rtu W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+T {4.4x Mtd: tail 18 uA at tt, bend for the drawn core} 7150 -225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 9120 -500 0 0 {name=Rtu W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 9120 -530 0 1 {name=l185 lab=vdda}
 C {lab_pin.sym} 9120 -470 0 1 {name=l186 lab=tail_u}
 C {lab_pin.sym} 9100 -500 0 0 {name=l187 lab=vss}
-T {40k, one injection unit} 9190 -525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 9100 -350 0 0 {name=Mtu L=2 W=8 nf=1 mult=1
+T {80k, as Rrd} 9190 -525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 9100 -350 0 0 {name=Mtu L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -404,7 +404,7 @@ C {lab_pin.sym} 9120 -320 0 1 {name=l189 lab=tail_g}
 C {lab_pin.sym} 9080 -350 0 0 {name=l190 lab=inj_g}
 C {lab_pin.sym} 9120 -350 0 1 {name=l191 lab=vdda}
 T {copy of Mrd: tail follows the replica, so the knee adds less where thresholds are high} 9170 -375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 9100 -200 0 0 {name=Mtd L=4 W=2 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 9100 -200 0 0 {name=Mtd L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -412,7 +412,7 @@ C {lab_pin.sym} 9120 -230 0 1 {name=l192 lab=tail_g}
 C {lab_pin.sym} 9080 -200 0 0 {name=l193 lab=tail_g}
 C {lab_pin.sym} 9120 -170 0 1 {name=l194 lab=vss}
 C {lab_pin.sym} 9120 -200 0 1 {name=l195 lab=vss}
-T {reference of Mkt, 1 to 2.75} 9170 -225 0 0 0.2 0.2 {}
+T {reference of Mkt, 1 to 4.4} 9170 -225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 9120 -50 0 0 {name=Rtf W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 9120 -80 0 1 {name=l196 lab=tail_g}
 C {lab_pin.sym} 9120 -20 0 1 {name=l197 lab=tail_f}
