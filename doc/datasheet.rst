@@ -3,7 +3,7 @@ Haviq datasheet
 
 Haviq is an open-loop ring-VCO ADC for a SKY130 power-management chip. It converts a buck converter's current-sense voltage (0.7 V to 1.1 V, single-ended) into a count of 0 to 14 at 400 MS/s and a 10-bit word at 50 MS/s. A source-degenerated V-to-I converter starves two identical seven-stage differential rings with equal currents. A resistive network interpolates between opposite phases of consecutive master stages and injects the midpoints into the slave ring, so that 28 edges a period are sampled instead of 14 (L. M. Alvero-González, L. Hernández and E. Gutiérrez, "Resolution enhancement of VCO-based ADCs by passive interpolation and phase injection", sections II and III). Each stage of both rings is level-shifted and sampled by two flip-flops and an XOR (Madhulika, "Design of multi-bit multi-phase VCO-based ADC", section 2.2). The logic sums the fourteen toggle bits of each clock and decimates by 8 with a sinc-squared filter.
 
-Every figure below names the run that made it. Figures come from one of three sources, and each table says which: transistors (the V-to-I converter, the level shifters and the samplers from their schematics, the core from its extracted layout), the real-number model (whose parameters the model bench fits at that corner from transistor runs), or the routed logic.
+Every figure below names the run that made it. Figures come from one of three sources, and each table says which: transistors (the V-to-I converter, the level shifters and the samplers from their schematics, the core from its extracted layout), the real-number model (whose parameters the model bench fits at that corner from transistor runs), or the routed logic. Note that signoff's own table and ``values.csv`` label every transistor figure of ``signoff/haviq.toml`` "schematic", because that configuration is of kind models; the ``cells.spice`` of each run folder shows what was simulated, and there the core is its extracted netlist (the extractor's capacitors), while the V-to-I converter, the level shifters and the samplers are their schematics with estimated wire loads.
 
 Ports
 -----
