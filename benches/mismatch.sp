@@ -8,7 +8,7 @@
 .include ring_loads.spice
 
 * the input that runs the rings at 125 MHz at the typical corner
-.param vin_125mhz = 1.24
+.param vin_125mhz = 1.25
 vin vin_source 0 {vin_125mhz}
 rin vin_source vin 1k
 

@@ -51,6 +51,18 @@ Bottom step short at ff_hot
 Power, third attempt
    With the converter retuned on the extracted core the converter bench gives 1.844 mW at tt with vin at 1.1 V (V-to-I with rings 0.662 mW, level shifters 0.129 mW, flip-flops with XOR 0.902 mW, clock buffer 0.151 mW, clock latency 291 ps; commit dee5bda), against 1.847 mW before the retune. At 1.1 V the diode and the rings carry 144 uA each and the overhead is about 82 uA (injection 25, knee pair 17, ibias 10, clamp copy 9, replica 6, tail 6, floor 5, divider 3). The span at ff_hot and the noise at 0.7 V together fix the diode current, so f(1.1 V) stays near 98 MHz. The cuts left inside noise and span (a narrower knee pair, a 1/32 clamp copy, an eighth-scale replica, a smaller floor reference) add up to about 38 uW, which would leave about 1.81 mW. The row stays open after three recorded attempts.
 
+Power, fourth attempt
+   With the wire loads in (below, Level shifter and V-to-I converter without wire loads) the converter bench gave 1.885 mW at tt with vin at 1.1 V. The cuts listed in the third attempt were made in the V-to-I converter, each beside its device in the schematic (commit 8ae955e). The clamp copy is 1/64 of the diode with a 3.1 uA reference (12.5 uA before), so the clamp still starts at 200 uA of diode current. The replica is at eighth scale (one finger of the input device, 4.6 uA at tt against 8.7 uA), and the injection pfet and the knee tail's reference copy it at the same ratios. The floor reference is 2.5 uA, and the ladder is 900 um long instead of 600 um. At tt the supply current of the converter fell from 372.0 uA to 350.6 uA in a DC sweep. The cuts moved the curve's bottom and bend, which was restored with replica resistors of 22.5 um (about 8 Rs), vref at 0.364 vdda instead of 0.358 vdda, the knee reference at 0.605 vdda instead of 0.62 vdda, and the knee tail at 4.4 times its reference. The samplers' clock buffer is a clkbuf_2 instead of a clkbuf_4 (commit 2297026), 13 uW less at tt (converter bench at tt, commit 80b4c3d with the change), at a clock slew of 0.83 ns and a latency of 610 ps at ss_cold (0.42 ns and 403 ps with the clkbuf_4; sampler timing bench, ``make sampler-timing``). The logic's input delay carries the longer latency: the flow bench gives a setup slack of +0.045 ns, a hold slack of +0.146 ns and no violations with the regenerated sampler timing, against +0.044 ns and +0.127 ns before. Figures of the whole change are those of run G in the README. Power at tt stays above the 1.8 mW row, which stays open after four recorded attempts. What is left of the overhead at tt is mostly the injection current (35.8 uA), which cannot shrink because at ss_cold vref lies only about 40 mV above the replica's gate-source voltage, and ibias (10.1 uA), the bias current that the specification takes from the bench.
+
+Knee tail reference at ff_hot
+   Halving the tail's reference pfet against a tail diode of one 0.55 um finger dropped the knee tail from 35.6 uA to 25.8 uA at ff_hot (DC sweep of the converter), with about 0.48 % of linearity predicted there. The narrow diode sits at a higher gate voltage, which left the reference pfet too little drain headroom at 125 C, so the tail stopped following the replica. The diode is now one finger of 1 um, with the tail at 4.4 times it.
+
+Smaller knee tail
+   With the knee tail at 3.3 or 3.85 times its reference, the bend needed the knee reference at 0.59 to 0.60 vdda, which over-corrected ss_cold (0.8 % to 1.0 % predicted) or took the span at ff_hot below 71 MHz, because the knee reference follows vdda while the tail follows the replica. The tail stays at 4.4 times its reference with the knee reference at 0.605 vdda.
+
+Eighth-scale replica and the bottom step
+   The eighth-scale replica first gave about 1 uA less injection at tt, which raised the rings' bottom current and took linearity at tt from 0.32 % to a predicted 0.37 %. Replica resistors of 22.5 um and vref at 0.364 vdda restored the bottom, at 0.45 uV more noise at ff_hot.
+
 Ring core
 ---------
 
@@ -206,6 +218,9 @@ Level shifter and V-to-I converter without wire loads
    ==================================  =======================  =======================
 
    The sampled edge figure, which no row holds, moved most: the worst slave edge at the shifter outputs went from 5.52 % to 2.31 % of the spacing at ss_cold. One percent of the spacing is 3.7 ps there at 1.1 V, so a change of about 12 ps in the shifters' rise/fall difference accounts for it; the cause inside the cell was not isolated further. The shifters take 22 uW more at tt with vin at 1.1 V, in line with 6.1 fF switched once a ring period at 101 MHz (at most 28 uW for 14 shifters), so power at tt went from 1.863 mW to 1.885 mW. Everything else moved by far less than a tenth of its limit. The converter's wires load gates of 30 to 300 um2 and filter nodes of picofarads, so they moved nothing that a row holds.
+
+Mismatch bench off 125 MHz after the retune
+   The mismatch bench holds vin at a fixed level set for 125 MHz at tt, and the power retune moved the curve under it: the nominal sample ran 123.93 MHz at 1.24 V in run G (row mismatch_frequency, 125 MHz +/- 2 %, which held, with 1.1 % of margin left). The level is now 1.25 V, which gives 125.12 MHz (``signoff sim signoff/haviq.toml mismatch --corner tt --samples 0``; 124.53 MHz at 1.245 V).
 
 Logic
 -----
