@@ -35,32 +35,32 @@ The supply runs from 1.71 V to 1.89 V and the temperature from -40 C to 125 C. T
 Rows of the specification
 -------------------------
 
-Run F is the sign-off run of ``.ci/run`` on a clean clone of commit efc5feb (62 minutes on eight cores; SIGNOFF OPEN for signoff/haviq.toml with power, sqnr_gain and the fault half_slave_mirror open, all in signoff/pending, and SIGNOFF PASS for signoff/core.toml). The table is generated from that run's ``spec/values.csv`` by ``scripts/datasheet_tables.tcl`` (``doc/datasheet_tables.rst``, not edited by hand). Every transistor figure there simulates the drawn core from its extracted layout, with the V-to-I converter, the level shifters and the samplers from their schematics; the model rows come from the model bench's fits at each corner; the logic rows from the flow and logic benches, which run once.
+Run H is the sign-off run of ``.ci/run`` on a clean clone of commit 327a463 (20 minutes on eight cores; SIGNOFF OPEN for signoff/haviq.toml with power, sqnr_gain and the fault half_slave_mirror open, all in signoff/pending, and SIGNOFF PASS for signoff/core.toml). The table is generated from that run's ``spec/values.csv`` by ``scripts/datasheet_tables.tcl`` (``doc/datasheet_tables.rst``, not edited by hand). Every transistor figure there simulates the drawn core from its extracted layout, with the V-to-I converter, the level shifters and the samplers from their schematics; the model rows come from the model bench's fits at each corner; the logic rows from the flow and logic benches, which run once.
 
 .. include:: datasheet_tables.rst
 
-The drawn core's own row (``signoff/core.toml``, same run F): the interpolated edge on the extracted core with vin at 1.1 V is 1.055 % at tt, 1.157 % at ss_cold and 0.878 % at ff_hot against at most 5 %; DRC (KLayout deck and Magic) and LVS pass, and the layout fault is caught by LVS.
+The drawn core's own row (``signoff/core.toml``, same run H): the interpolated edge on the extracted core with vin at 1.1 V is 1.052 % at tt, 1.154 % at ss_cold and 0.878 % at ff_hot against at most 5 %; DRC (KLayout deck and Magic) and LVS pass, and the layout fault is caught by LVS.
 
-Two rows of the specification are missed and listed in signoff/pending: power at tt (1.863 mW against 1.8 mW, open after three recorded attempts; design notes, Power) and the SQNR gain at ss_cold (4.43 dB over nine tones against 4.5 dB, open after three recorded attempts; design notes, SQNR gain below its limit at ss_cold and the entries after it). The crossings are below.
+Two rows of the specification are missed and listed in signoff/pending: power at tt (1.833 mW against 1.8 mW, open after four recorded attempts; design notes, Power, fourth attempt) and the SQNR gain (4.22 dB at tt and 4.01 dB at ss_cold over nine tones against 4.5 dB; the locked limits mark it out of reach after three recorded attempts, with 4.43 dB at ss_cold as its best figure; design notes, SQNR gain below its limit at ss_cold and the entries after it). The mismatch bench runs at vin = 1.25 V, whose nominal sample gives 125.12 MHz at tt (row mismatch_frequency, 125 MHz +/- 2 %). The crossings are below.
 
 Power
 -----
 
-Power at tt with vin at 1.1 V, the worst of the converter bench's three levels, each part on a supply of its own (converter bench at tt, run F):
+Power at tt with vin at 1.1 V, the worst of the converter bench's three levels, each part on a supply of its own (converter bench at tt, run H):
 
 ===================================  ========  ========  ========
 Part                                 0.7 V     0.9 V     1.1 V
 ===================================  ========  ========  ========
-V-to-I converter and both rings      0.266 mW  0.445 mW  0.670 mW
-level shifters (14)                  0.033 mW  0.082 mW  0.133 mW
-flip-flops (28) with XOR gates (14)  0.567 mW  0.743 mW  0.909 mW
-clock buffer (clkbuf_4)              0.152 mW  0.152 mW  0.151 mW
-total                                1.017 mW  1.422 mW  1.863 mW
+V-to-I converter and both rings      0.236 mW  0.411 mW  0.631 mW
+level shifters (14)                  0.037 mW  0.096 mW  0.155 mW
+flip-flops (28) with XOR gates (14)  0.565 mW  0.740 mW  0.907 mW
+clock buffer (clkbuf_2)              0.140 mW  0.140 mW  0.140 mW
+total                                0.979 mW  1.387 mW  1.833 mW
 ===================================  ========  ========  ========
 
-The specification holds power at tt only. At the other corners of the same run, with vin at 1.1 V, the total is 1.553 mW at ss_cold (1.71 V, -40 C) and 2.288 mW at ff_hot (1.89 V, 125 C), of which the V-to-I converter and rings take 0.519 and 0.849 mW, the level shifters 0.110 and 0.185 mW, the flip-flops with XOR gates 0.792 and 1.081 mW, and the clock buffer 0.133 and 0.173 mW.
+The specification holds power at tt only. At the other corners of the same run, with vin at 1.1 V, the total is 1.521 mW at ss_cold (1.71 V, -40 C) and 2.301 mW at ff_hot (1.89 V, 125 C), of which the V-to-I converter and rings take 0.497 and 0.786 mW, the level shifters 0.129 and 0.212 mW, the flip-flops with XOR gates 0.782 and 1.141 mW, and the clock buffer 0.113 and 0.161 mW.
 
-The mean over the three levels at tt is 1.434 mW. The logic is not in these figures. The clock buffer adds 291 ps of latency from the clk pin to the flip-flops at tt, which the logic's input delay carries (403 ps at ss_cold, 262 ps at ff_hot, ``make sampler-timing``).
+The mean over the three levels at tt is 1.399 mW. The logic is not in these figures. The clock buffer adds 435 ps of latency from the clk pin to the flip-flops at tt (converter bench, run H), which the logic's input delay carries (610 ps at ss_cold and 409 ps at ff_hot, with a clock slew of 0.83 ns at ss_cold; ``make sampler-timing``).
 
 Area
 ----
@@ -69,9 +69,9 @@ Area
 Part                                  Area (um2)  Source
 ====================================  ==========  =====================================================================
 core (both rings, interpolation)      3273.5      drawn layout (signoff run signoff/core.toml, core.area_um2)
-logic (haviq_dsp)                     6997        placed and routed by the flow bench (flow.area_um2)
-samplers                              691         estimate: 28 dfxtp_1, 14 xor2_1 and a clkbuf_4 at the kit cells' own areas
-                                                  (20.02, 8.76 and 7.51 um2), no wiring
+logic (haviq_dsp)                     6960        placed and routed by the flow bench (flow.area_um2, run H)
+samplers                              688         estimate: 28 dfxtp_1, 14 xor2_1 and a clkbuf_2 at the kit cells' own areas
+                                                  (20.02, 8.76 and 5.00 um2), no wiring
 level shifters (14)                   350         estimate: about 25 um2 each for 3.4 um2 of gate area, not drawn
 V-to-I converter                      11000       estimate: 7431 um2 of device area (W x L, dominated by the filter capacitors
                                                   and the long resistors) times 1.5 for spacing, not drawn
@@ -82,19 +82,19 @@ The converter's filter capacitors (about 4400 um2 of MOS and MIM capacitance) se
 Start-up
 --------
 
-After en rises with the supply up, both rings oscillate with the slave inside the edge row within 74.0 ns at tt, 80.5 ns at ss_cold and 58.5 ns at ff_hot (startup bench, run F). The V-to-I converter's replica, reference and filters are always biased, so enable does not wait for them.
+After en rises with the supply up, both rings oscillate with the slave inside the edge row within 75.4 ns at tt, 80.2 ns at ss_cold and 61.4 ns at ff_hot (startup bench, run H). The V-to-I converter's replica, reference and filters are always biased, so enable does not wait for them.
 
-After power-up the replica current reaches the input branch through a 2.4 Mohm and 11.6 pF filter, and the ring current settles within 0.1 % of its final value after 178.9 us at tt, 156.9 us at ss_cold and 177.2 us at ff_hot (vdda ramped from 0 V in 1 us, vin at 0.9 V, the rings stood in by their supply voltage; ``signoff sim datasheet/datasheet.toml powerup`` at each corner, circuit of commit 52cda38). Counts are not valid before then.
+After power-up the replica current reaches the input branch through a 2.4 Mohm and 11.6 pF filter, and the ring current settles within 0.1 % of its final value after 180.9 us at tt, 159.9 us at ss_cold and 175.5 us at ff_hot (vdda ramped from 0 V in 1 us, vin at 0.9 V, the rings stood in by their supply voltage; ``signoff sim datasheet/datasheet.toml powerup`` at each corner, ``make datasheet-runs`` on commit 327a463). Counts are not valid before then.
 
 Supply sensitivity
 ------------------
 
-The divider that sets vref hangs from vdda, while vin does not, so the count follows the supply. At tt and vin = 0.9 V the ring runs 66.9 MHz with vdd at 1.71 V and 58.7 MHz at 1.89 V, about -46 MHz/V, which is 59 % of full scale per volt (the span is 76.7 MHz at both supplies; ``signoff sim datasheet/datasheet.toml tuning --corner tt --at vdd=1.71,1.89``, circuit of commit 52cda38). Linearity at tt is 0.49 % at 1.71 V and 0.38 % at 1.89 V. The specification sets no supply rejection; a supply ripple of 1 mV moves the count by about 0.06 % of full scale.
+The divider that sets vref hangs from vdda, while vin does not, so the count follows the supply. At tt and vin = 0.9 V the ring runs 66.7 MHz with vdd at 1.71 V and 58.2 MHz at 1.89 V, about -47 MHz/V, which is 61 % of full scale per volt (the span is 76.8 MHz at 1.71 V and 77.2 MHz at 1.89 V; ``signoff sim datasheet/datasheet.toml tuning --corner tt --at vdd=1.71,1.89``, ``make datasheet-runs`` on commit 327a463). Linearity at tt is 0.82 % at 1.71 V, above the 0.5 % that the specification sets at its corners, and 0.30 % at 1.89 V; before the fourth power attempt it was 0.49 % and 0.38 % (circuit of commit 52cda38). The miss is listed in signoff/pending with the crossings. The specification sets no supply rejection; a slow supply change of 1 mV moves the count by about 0.06 % of full scale.
 
 Crossings
 ---------
 
-Each block's shortest bench ran once at the six crossings of process, supply, temperature and passives that no sign-off corner holds (``make crossings`` on commit 82aa344, whose circuit is that of commit 52cda38). Misses are listed in signoff/pending with their analysis. The edges bench gave no figure at ss_cold_1v89, where its 230 ns window at vin = 0.7 V holds only 3.4 periods of the 15 MHz ring.
+Each block's shortest bench ran once at the six crossings of process, supply, temperature and passives that no sign-off corner holds (``make crossings`` on commit 82aa344, whose circuit is that of commit 52cda38, before the estimated wire loads of the level shifter and the V-to-I converter and the fourth power attempt; the crossings have not been rerun since). On the present circuit the tuning bench at ss_cold with vdd at 1.89 V, which run H makes for the row min_pulse_high_supply, gives a linearity of 0.79 %. Misses are listed in signoff/pending with their analysis. The edges bench gave no figure at ss_cold_1v89, where its 230 ns window at vin = 0.7 V holds only 3.4 periods of the 15 MHz ring.
 
 .. include:: crossings.md
    :literal:

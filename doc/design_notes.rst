@@ -52,7 +52,10 @@ Power, third attempt
    With the converter retuned on the extracted core the converter bench gives 1.844 mW at tt with vin at 1.1 V (V-to-I with rings 0.662 mW, level shifters 0.129 mW, flip-flops with XOR 0.902 mW, clock buffer 0.151 mW, clock latency 291 ps; commit dee5bda), against 1.847 mW before the retune. At 1.1 V the diode and the rings carry 144 uA each and the overhead is about 82 uA (injection 25, knee pair 17, ibias 10, clamp copy 9, replica 6, tail 6, floor 5, divider 3). The span at ff_hot and the noise at 0.7 V together fix the diode current, so f(1.1 V) stays near 98 MHz. The cuts left inside noise and span (a narrower knee pair, a 1/32 clamp copy, an eighth-scale replica, a smaller floor reference) add up to about 38 uW, which would leave about 1.81 mW. The row stays open after three recorded attempts.
 
 Power, fourth attempt
-   With the wire loads in (below, Level shifter and V-to-I converter without wire loads) the converter bench gave 1.885 mW at tt with vin at 1.1 V. The cuts listed in the third attempt were made in the V-to-I converter, each beside its device in the schematic (commit 8ae955e). The clamp copy is 1/64 of the diode with a 3.1 uA reference (12.5 uA before), so the clamp still starts at 200 uA of diode current. The replica is at eighth scale (one finger of the input device, 4.6 uA at tt against 8.7 uA), and the injection pfet and the knee tail's reference copy it at the same ratios. The floor reference is 2.5 uA, and the ladder is 900 um long instead of 600 um. At tt the supply current of the converter fell from 372.0 uA to 350.6 uA in a DC sweep. The cuts moved the curve's bottom and bend, which was restored with replica resistors of 22.5 um (about 8 Rs), vref at 0.364 vdda instead of 0.358 vdda, the knee reference at 0.605 vdda instead of 0.62 vdda, and the knee tail at 4.4 times its reference. The samplers' clock buffer is a clkbuf_2 instead of a clkbuf_4 (commit 2297026), 13 uW less at tt (converter bench at tt, commit 80b4c3d with the change), at a clock slew of 0.83 ns and a latency of 610 ps at ss_cold (0.42 ns and 403 ps with the clkbuf_4; sampler timing bench, ``make sampler-timing``). The logic's input delay carries the longer latency: the flow bench gives a setup slack of +0.045 ns, a hold slack of +0.146 ns and no violations with the regenerated sampler timing, against +0.044 ns and +0.127 ns before. Figures of the whole change are those of run G in the README. Power at tt stays above the 1.8 mW row, which stays open after four recorded attempts. What is left of the overhead at tt is mostly the injection current (35.8 uA), which cannot shrink because at ss_cold vref lies only about 40 mV above the replica's gate-source voltage, and ibias (10.1 uA), the bias current that the specification takes from the bench.
+   With the wire loads in (below, Level shifter and V-to-I converter without wire loads) the converter bench gave 1.885 mW at tt with vin at 1.1 V. The cuts listed in the third attempt were made in the V-to-I converter, each beside its device in the schematic (commit 8ae955e). The clamp copy is 1/64 of the diode with a 3.1 uA reference (12.5 uA before), so the clamp still starts at 200 uA of diode current. The replica is at eighth scale (one finger of the input device, 4.6 uA at tt against 8.7 uA), and the injection pfet and the knee tail's reference copy it at the same ratios. The floor reference is 2.5 uA, and the ladder is 900 um long instead of 600 um. At tt the supply current of the converter fell from 372.0 uA to 350.6 uA in a DC sweep. The cuts moved the curve's bottom and bend, which was restored with replica resistors of 22.5 um (about 8 Rs), vref at 0.364 vdda instead of 0.358 vdda, the knee reference at 0.605 vdda instead of 0.62 vdda, and the knee tail at 4.4 times its reference. The samplers' clock buffer is a clkbuf_2 instead of a clkbuf_4 (commit 2297026), 13 uW less at tt (converter bench at tt, commit 80b4c3d with the change), at a clock slew of 0.83 ns and a latency of 610 ps at ss_cold (0.42 ns and 403 ps with the clkbuf_4; sampler timing bench, ``make sampler-timing``). The logic's input delay carries the longer latency: the flow bench gives a setup slack of +0.045 ns, a hold slack of +0.146 ns and no violations with the regenerated sampler timing, against +0.044 ns and +0.127 ns before. In runs G and H (the clean-clone CI runs of commits 56f66b5 and 327a463) the converter bench gives 1.833 mW at tt with vin at 1.1 V (V-to-I with rings 0.631 mW, level shifters 0.155 mW, flip-flops with XOR 0.907 mW, clock buffer 0.140 mW), 52 uW less than with the wire loads alone. Every row met before stays met at the three corners. Linearity is 0.221, 0.325 and 0.340 % at tt, ss_cold and ff_hot (0.323, 0.159 and 0.238 % before), noise at ff_hot 38.55 uV (38.10 uV), span at ff_hot 71.13 MHz (71.12 MHz), and the SNDR is 48.89, 48.55 and 48.58 dB (46.55, 48.81 and 47.40 dB in run F). The SQNR gain, a property of the noise-free quantiser's line, moved with it to 4.22, 4.01 and 4.50 dB (5.74 dB at tt with the wire loads alone, signoff sim). Power at tt stays above the 1.8 mW row, which stays open after four recorded attempts. What is left of the overhead at tt is mostly the injection current (35.8 uA), which cannot shrink because at ss_cold vref lies only about 40 mV above the replica's gate-source voltage, and ibias (10.1 uA), the bias current that the specification takes from the bench.
+
+Linearity at tt and 1.71 V after the fourth attempt
+   The retuned converter keeps linearity within 0.34 % at the three corners, but at tt with vdd at 1.71 V it gives 0.82 % (0.30 % at 1.89 V; ``make datasheet-runs`` on commit 327a463), against 0.49 % and 0.38 % before the attempt, and 0.79 % at ss_cold with 1.89 V (0.60 % before). Both curvatures barely move with the supply there (V-to-I -2.89 % and -2.80 %, rings +3.02 % and +3.05 %), so the printed curvatures do not show where the residual comes from, and the cause was not isolated further. No row holds these supplies at tt, and the miss is listed with the crossings in signoff/pending. Not mended.
 
 Knee tail reference at ff_hot
    Halving the tail's reference pfet against a tail diode of one 0.55 um finger dropped the knee tail from 35.6 uA to 25.8 uA at ff_hot (DC sweep of the converter), with about 0.48 % of linearity predicted there. The narrow diode sits at a higher gate voltage, which left the reference pfet too little drain headroom at 125 C, so the tail stopped following the replica. The diode is now one finger of 1 um, with the tail at 4.4 times it.

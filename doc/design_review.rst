@@ -158,3 +158,50 @@ The budgets were worked again by arithmetic from the first circuit's measured fi
      - high
      - None that fits the other rows: raising the curves into the window that meets the row at every corner (+3 MHz and more) took the span and the noise at ff_hot past their limits in the third recorded attempt (design notes). The gain is taken over nine tones, so that one record's tones do not set it.
      - ``sqnr_gain`` row of the model bench at every corner (open, see ``signoff/pending``), and ``make gain-shift`` with ``doc/gain_shift.png``.
+
+Fourth review
+-------------
+
+The built converter was read as a whole (schematics, spice levels, the drawn core, every bench and its script, the model, the logic and its constraints, the sign-off configurations and the open items) and rerun on a clean clone, looking for figures that would not hold on silicon. The SQNR gain was checked against an ideal phase quantiser written apart from the project. Runs G and H are the clean-clone ``.ci/run`` of commits 56f66b5 and 327a463.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The level shifter and the V-to-I converter were simulated from bare schematics. The shifter held no capacitor at all, although weak hvt pull-ups (W = 0.42 um) hold its nodes and one node floats until the next edge, so min_pulse, the sampled edge errors, the model's 28 edge delays and the shifters' power all rested on unloaded nodes.
+     - high
+     - Every internal net of both cells carries its estimated wire at 0.1 fF per um, with the length beside each capacitor (6.1 fF in a shifter, 56 fF in the converter). The figures before and after are in the design notes (Level shifter and V-to-I converter without wire loads): the worst sampled edge at ss_cold went from 5.52 % to 2.31 % of the spacing and power at tt from 1.863 mW to 1.885 mW.
+     - Every ring bench, ``min_pulse_high_supply`` (5.535 ns at ss_cold and 1.89 V in run H), the model's edge fit and the converter bench's power split. Drawing both cells is later work (Haviq architecture, Layout of the other blocks).
+   * - 25
+     - With en low the floor current flows through stage 0's pfet into the hold nfet, so the held ring supply sits at 0.12 V at ff_hot (0.37 V at tt), nearly the unpowered start that finding 4 removed. Start-up was shown from one deterministic operating point only, and after vin falls below 0.7 V with en high the rings stop at ff_hot.
+     - medium
+     - Open. Probes at review passed 90 of 90 start-up samples (30 fixed-seed mismatch samples at each corner) and 24 of 24 recoveries from vin at 0 V for 250 ns (8 samples at each corner). Rows of the project's own for start-up under the 30 mismatch samples at ff_hot and for recovery from under-range come next (Haviq architecture, After the specification), with a hold that keeps the held supply defined if a sample fails.
+     - ``startup`` row at every corner from one operating point (run H). No row yet covers mismatch or under-range.
+   * - 26
+     - vref is divided from vdda, so a slow supply change moves the count by 59 % of full scale per volt at tt (10 mV of droop is a 0.6 % offset for the buck's loop). In band the replica and knee filters carry that path, 8 to 22 times lower between 50 kHz and 5 MHz.
+     - medium
+     - Open. The supply response from DC to 5 MHz is to be measured, put on the datasheet with the ripple that keeps 44 dB, and given to the model. A reference that does not follow vdda, or the pseudo-differential input, is the later design change for the slow path.
+     - The datasheet's supply sensitivity (``make datasheet-runs``, tuning at 1.71 V and 1.89 V). The in-band response has no run yet.
+   * - 27
+     - With noise and nonlinearity off, as the SQNR gain row asks, the quantisation error is tonal. An ideal phase quantiser on the ss_cold line with nine tones near 1 MHz gives 4.41 dB against the model's 4.43 dB, and 2.9 to 7.3 dB as the line moves by -12 to +12 MHz.
+     - decision
+     - None. The locked limits mark the row out of reach after its three recorded attempts, and it stays printed as unmet with its best figure. Retuning the converter in the fourth power attempt moved the line and the gain with it (4.22, 4.01 and 4.50 dB at tt, ss_cold and ff_hot in run H), as the analysis predicts.
+     - ``sqnr_gain`` row of the model bench (open in ``signoff/pending``), ``make gain-shift`` with ``doc/gain_shift.png``.
+   * - 28
+     - The model bench reran the whole converter for the agreement, and each model fault reran the model bench at three corners, so the 28-flip-flop converter ran 36 times in CI and took half of its CPU (62 minutes on one machine, 29 on another).
+     - medium
+     - The converter bench fits the model from tuning, noise and capture runs beside its own three level runs and prints the agreement. The model bench keeps those three block runs and its tone records, with no whole-converter run.
+     - ``model_agreement`` on ``converter.agreement_pct`` (0.071 % worst, at ff_hot, in run H); CI took 19 to 20 minutes in runs G and H on eight cores.
+   * - 29
+     - The mismatch bench ran at a fixed vin set for 125 MHz before the last retune, and nothing failed if a later change moved it.
+     - low
+     - A row of the project's own holds the nominal sample of the mismatch bench to 125 MHz +/- 2 %. It showed its worth at once: the fourth power attempt moved the nominal sample to 123.93 MHz (run G), and vin is now 1.25 V.
+     - ``mismatch_frequency`` row at tt (run H).
+
+The same reading found that signoff's table labels every transistor figure of ``signoff/haviq.toml`` "schematic", although the run folders simulate the extracted core. The datasheet says which netlists each source simulates.
