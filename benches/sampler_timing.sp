@@ -50,12 +50,13 @@ let half = v(vddd)[0] / 2
 let low = v(vddd)[0] * 0.2
 let high = v(vddd)[0] * 0.8
 
-* clock edges at 5.65, 8.15, 10.65 and 13.15 ns: the first flip-flop rises, the second
-* follows, the first falls, the second follows; each toggle edge is timed from the
-* flip-flop output that moved
 * clock slew at the flip-flops' clock pins, 20 % to 80 % of the supply
 meas tran clock_rise trig v(xsamplers.ck) val=$&low td=5.5n rise=1 targ v(xsamplers.ck) val=$&high td=5.5n rise=1
 meas tran clock_fall trig v(xsamplers.ck) val=$&high td=5.5n fall=1 targ v(xsamplers.ck) val=$&low td=5.5n fall=1
+
+* clock edges at 5.65, 8.15, 10.65 and 13.15 ns: the first flip-flop rises, the second
+* follows, the first falls, the second follows; each toggle edge is timed from the
+* flip-flop output that moved
 meas tran latency trig v(clk) val=$&half td=5.5n rise=1 targ v(xsamplers.ck) val=$&half td=5.5n rise=1
 meas tran first_rise trig v(xsamplers.ck) val=$&half td=5.5n rise=1 targ v(xsamplers.xmaster0.now) val=$&half td=5.5n rise=1
 meas tran second_rise trig v(xsamplers.ck) val=$&half td=8n rise=1 targ v(xsamplers.xmaster0.last) val=$&half td=8n rise=1
