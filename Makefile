@@ -89,6 +89,15 @@ crossings: all
 	@tail -n 30 build/crossings.log
 	tclsh scripts/crossings_table.tcl crossings/crossings.toml build/signoff/crossings/spec/values.csv build/crossings.log doc/crossings.md build/signoff/crossings/spec
 
+# the model bench at the supply and temperature crossings of each process corner,
+# outside CI, recorded in the same way
+.PHONY: crossings-supply
+crossings-supply: all
+	@mkdir -p build
+	signoff run crossings/supply.toml --only spec -j 3 > build/crossings-supply.log 2>&1 || true
+	@tail -n 20 build/crossings-supply.log
+	tclsh scripts/crossings_table.tcl crossings/supply.toml build/signoff/supply/spec/values.csv build/crossings-supply.log doc/crossings_supply.md build/signoff/supply/spec
+
 # datasheet figures outside CI: power-up settling at the three corners and the tuning
 # curve at both ends of the supply range at tt; the printed lines go to build/datasheet.log
 .PHONY: datasheet-runs

@@ -63,6 +63,32 @@ test crossings-unmeasured {a row with no value is listed, not passed} -body {
     list [regexp {\| noise \| at most 40 uV \| 30 \| not measured \|} $text] [regexp {1 of 4 figures} $text]
 } -result {1 1}
 
+# one row, as in the supply crossings, is printed a crossing a line
+test crossings-one-row {one row reads down the page, a met and a missed figure in both orders} -body {
+    set single [write single.toml {kind = "models"
+[[corner]]
+name = "tt_1v89_m40"
+process = "tt"
+[[corner]]
+name = "ff_1v71_125"
+process = "ff"
+[[spec]]
+name = "sndr"
+figure = "model.sndr_db"
+min = 44
+unit = "dB"
+}]
+    set out [file join $scratch supply.md]
+    file delete $out
+    exec tclsh $script $single [write values.csv "row,where,value,unit,netlist\nsndr,tt_1v89_m40,42.1,dB,extracted\nsndr,ff_1v71_125,47.8,dB,extracted\n"] $log $out
+    set text [read_back $out]
+    list [regexp {\| Crossing \| sndr, at least 44 dB \|} $text] \
+        [regexp {\| tt_1v89_m40 \| \*\*42.1\*\* missed \|} $text] \
+        [regexp {\| ff_1v71_125 \| 47.8 \|} $text] \
+        [regexp {1 of 2 figures are missed} $text] \
+        [regexp {make crossings-single} $text]
+} -result {1 1 1 1 1}
+
 test crossings-garbled-value {a value that is no number fails} -body {
     table "row,where,value,unit,netlist\nspan,slow_hot,nan?,MHz,extracted\n"
 } -returnCodes error -match glob -result {*is not a number*}
