@@ -41,7 +41,7 @@ Run H is the sign-off run of ``.ci/run`` on a clean clone of commit 327a463 (20 
 
 The drawn core's own row (``signoff/core.toml``, same run H): the interpolated edge on the extracted core with vin at 1.1 V is 1.052 % at tt, 1.154 % at ss_cold and 0.878 % at ff_hot against at most 5 %; DRC (KLayout deck and Magic) and LVS pass, and the layout fault is caught by LVS.
 
-Two rows of the specification are missed and listed in signoff/pending: power at tt (1.833 mW against 1.8 mW, open after four recorded attempts; design notes, Power, fourth attempt) and the SQNR gain (4.22 dB at tt and 4.01 dB at ss_cold over nine tones against 4.5 dB; the locked limits mark it out of reach after three recorded attempts, with 4.43 dB at ss_cold as its best figure; design notes, SQNR gain below its limit at ss_cold and the entries after it). The mismatch bench runs at vin = 1.25 V, whose nominal sample gives 125.12 MHz at tt (row mismatch_frequency, 125 MHz +/- 2 %). The crossings are below.
+Two rows of the specification are missed and listed in signoff/pending: power at tt (1.833 mW against 1.8 mW, open after four recorded attempts; design notes, Power, fourth attempt) and the SQNR gain (4.22 dB at tt and 4.01 dB at ss_cold over nine tones against 4.5 dB; the locked limits mark it out of reach after three recorded attempts, with 4.43 dB at ss_cold as its best figure; design notes, SQNR gain below its limit at ss_cold and the entries after it). The mismatch bench runs at vin = 1.25 V, whose nominal sample gives 125.12 MHz at tt (row mismatch_frequency, 125 MHz +/- 2 %). The SNDR fails at 1.89 V with cold or room temperature (below, Supply and temperature crossings of the SNDR). The crossings are below.
 
 Power
 -----
@@ -97,6 +97,13 @@ Crossings
 Each block's shortest bench ran once at the six crossings of process, supply, temperature and passives that no sign-off corner holds (``make crossings`` on commit 82aa344, whose circuit is that of commit 52cda38, before the estimated wire loads of the level shifter and the V-to-I converter and the fourth power attempt; the crossings have not been rerun since). On the present circuit the tuning bench at ss_cold with vdd at 1.89 V, which run H makes for the row min_pulse_high_supply, gives a linearity of 0.79 %. Misses are listed in signoff/pending with their analysis. The edges bench gave no figure at ss_cold_1v89, where its 230 ns window at vin = 0.7 V holds only 3.4 periods of the 15 MHz ring.
 
 .. include:: crossings.md
+
+Supply and temperature crossings of the SNDR
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The model bench ran once at each supply end and temperature end for tt, ss and ff, each with its own passives (``make crossings-supply`` on commit aa05847, the circuit of commit f02ce3c). The SNDR fails the specification's 44 dB at 1.89 V with tt at -40 C (42.05 dB) and 25 C (42.52 dB) and with ff at -40 C (41.00 dB), and ss at 1.89 V and -40 C sits on the limit (44.00 dB). At those conditions the tuning curve bends inside the -6 dBFS tone's range, because the knee reference is a tap of vdda (design notes, SNDR at the high supply). The miss is listed in signoff/pending.
+
+.. include:: crossings_supply.md
    :literal:
 
 Plots

@@ -203,5 +203,10 @@ The built converter was read as a whole (schematics, spice levels, the drawn cor
      - low
      - A row of the project's own holds the nominal sample of the mismatch bench to 125 MHz +/- 2 %. It showed its worth at once: the fourth power attempt moved the nominal sample to 123.93 MHz (run G), and vin is now 1.25 V.
      - ``mismatch_frequency`` row at tt (run H).
+   * - 30
+     - At 1.89 V the knee tap of vdda sits too high: SNDR 41.00 dB at ff, -40 C.
+     - high
+     - Open after three attempts; needs a reference not following vdda.
+     - ``make crossings-supply``, ``doc/crossings_supply.md``.
 
 The same reading found that signoff's table labels every transistor figure of ``signoff/haviq.toml`` "schematic", although the run folders simulate the extracted core. The datasheet says which netlists each source simulates.

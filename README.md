@@ -67,6 +67,7 @@ Every figure below is from run H, the CI run (`.ci/run`) on a clean clone of com
 | `make test` | builds everything, runs the unit tests (`make unit`), prints `signoff/pending` and runs every configuration in `signoff/` whole, side by side; this is what CI runs |
 | `make signoff` | as `make test`, without the unit tests |
 | `make crossings` | the shortest benches at the six crossings of `crossings/crossings.toml`, into `doc/crossings.md`, misses included; not part of CI |
+| `make crossings-supply` | the model bench at 1.71 V and 1.89 V, -40 C and 125 C (and 25 C for tt) for tt, ss and ff (`crossings/supply.toml`), into `doc/crossings_supply.md`, misses included; not part of CI |
 | `make datasheet-runs` | power-up settling at the three corners and the tuning curve at 1.71 V and 1.89 V (`datasheet/datasheet.toml`); not part of CI |
 | `make sampler-timing` | times the samplers on transistors at ss_cold and ff_hot and writes `flow/sampler_timing.tcl`, the logic's toggle input delay (generated, committed) |
 | `make flow` | the logic through OpenROAD-flow-scripts on sky130hd into `build/flow` |
