@@ -71,7 +71,7 @@ SNDR at the high supply
 
    The best knee voltage was found at each crossing by holding the knee pair's gate at a fixed voltage in a DC sweep of the converter, mapped through the frequency-against-current table of that crossing's tuning run, and running the model's tone record on the mapped curve with the other fitted parameters of tt (this estimate gave 42.65, 40.96 and 43.95 dB where the model bench gave 42.52, 41.00 and 44.00 dB). On a 20 mV grid the best knee falls on the same step for tt, ss and ff at each supply and temperature, or on the next one, so it does not depend on the process or the passives. It rises by about 0.2 V per volt of supply (1.06, 1.08 and 1.10 V at 1.71, 1.80 and 1.89 V, 25 C), against 0.605 V per volt for the tap, and at 1.89 V it rises with temperature (1.08 V at -40 C, 1.12 V at 125 C). A tap of vdda alone cannot follow it. At ff_hot the linearity row needs the knee at about 1.13 V or above, while the SNDR at 1.89 V and -40 C needs it at about 1.11 V or below.
 
-   Three changes were tried, each predicted at every crossing from the DC sweep and then run on the model bench on transistors at the crossings named.
+   Three changes were tried, each predicted at every crossing from the DC sweep and then run on transistors at the crossings named (``signoff sim`` of the model and tuning benches on copies of commit aa05847 that carry the changed converter netlist).
 
    * First attempt: a second divider at vref's ratio with a copy of the floor reference (2.65 uA) fed into its tap, so that the knee sits a fixed I R above vref. The 0.43 V between vref and the knee then follows the resistors' +/-14 %, and the best knee does not. Model bench: 36.25 dB at ff, 1.89 V, -40 C, and 45.85 dB at tt (48.89 dB now).
    * Second attempt: the knee tap at 0.595 vdda instead of 0.605 vdda (ladder of 364.5, 208 and 327.5 um). Model bench: 44.80 dB at ff, 1.89 V, -40 C, but the tuning bench gives 0.509 % linearity at ff_hot against 0.5 %, and the prediction at tt, 1.89 V, -40 C is 43.6 dB. A tap of 0.59 vdda also misses at 1.71 V and -40 C (43.2 dB predicted at ff).
