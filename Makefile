@@ -90,7 +90,8 @@ crossings: all
 	tclsh scripts/crossings_table.tcl crossings/crossings.toml build/signoff/crossings/spec/values.csv build/crossings.log doc/crossings.md build/signoff/crossings/spec
 
 # the model bench at the supply and temperature crossings of each process corner,
-# outside CI, recorded in the same way
+# outside CI, recorded in the same way; three benches at a time, since each model
+# bench starts three ngspice runs side by side
 .PHONY: crossings-supply
 crossings-supply: all
 	@mkdir -p build
