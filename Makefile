@@ -128,6 +128,15 @@ sampler-timing: netlist
 flow:
 	tclsh flow/flow.tcl
 
+# the logic's deadline for a toggle, outside CI, after sampler-timing: the flow, then
+# flow/toggle_deadline.tcl is written from its figures and committed
+.PHONY: toggle-deadline
+toggle-deadline:
+	@mkdir -p build
+	tclsh flow/flow.tcl > build/flow.out
+	cat build/flow.out
+	tclsh flow/write_toggle_deadline.tcl build/flow.out flow/toggle_deadline.tcl "make toggle-deadline"
+
 # the model's SQNR gain against a shift of each corner's tuning curve, from the model
 # bench's parameters of a whole sign-off run in build/signoff/haviq; not part of CI
 .PHONY: gain-shift

@@ -19,6 +19,7 @@ measure::main {
     foreach name [list {*}$tags {*}[runs::fit_decks $root $header $netlist]] {
         start $name [list ngspice -b $name.sp] $name.log
     }
+    runs::start_late $root $header $netlist $vdd
     wait_all
     foreach tag $tags {
         check_run $tag.log $tag.dat

@@ -25,18 +25,20 @@ measure::main {
     foreach name [runs::fit_decks $root $header $netlist] {
         start $name [list ngspice -b $name.sp] $name.log
     }
+    runs::start_late $root $header $netlist $vdd
     wait_all
-    runs::fit_parameters $fs $vdd $temperature
+    set late [runs::fit_parameters $fs $vdd $temperature]
 
-    # model runs
+    # model runs; the SQNR gain records are of quantisation alone, without noise,
+    # curvature or late toggles
     set started [clock milliseconds]
     set common [runs::model_command $root [runs::seed]]
     start tone [list {*}$common +mode=tone +record=tone.txt +bin=$tone_bin] tone.log
     set records {tone}
     foreach bin $gain_bins {
         wait_below 8
-        start ideal_$bin [list {*}$common +mode=tone +record=ideal_$bin.txt +bin=$bin +noise=0 +nonlinear=0 +master_only=0] ideal_$bin.log
-        start master_$bin [list {*}$common +mode=tone +record=master_$bin.txt +bin=$bin +noise=0 +nonlinear=0 +master_only=1] master_$bin.log
+        start ideal_$bin [list {*}$common +mode=tone +record=ideal_$bin.txt +bin=$bin +noise=0 +nonlinear=0 +late=0 +master_only=0] ideal_$bin.log
+        start master_$bin [list {*}$common +mode=tone +record=master_$bin.txt +bin=$bin +noise=0 +nonlinear=0 +late=0 +master_only=1] master_$bin.log
         lappend records ideal_$bin master_$bin
     }
     wait_all
@@ -71,7 +73,12 @@ measure::main {
         lappend both $a
         lappend alone $b
     }
+    # edges whose toggle the logic reads wrong, in ppm of all edges: half the edges rise
+    lassign $late rise_captured rise_missed fall_captured fall_missed
+    set late_ppm [expr {1e6 * ($rise_captured + $rise_missed + $fall_captured + $fall_missed) / 2.0 * $fs}]
+
     measure::report [list \
         sndr_db [dict get $figures tone] \
-        sqnr_gain_db [sndr::mean_gain $both $alone]]
+        sqnr_gain_db [sndr::mean_gain $both $alone] \
+        late_ppm $late_ppm]
 }

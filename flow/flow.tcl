@@ -98,6 +98,7 @@ set status [catch {
         if {$corner eq "slow"} {
             set antenna [reports::antenna_violations $text]
             set area [reports::design_area $text]
+            set toggle_slack [reports::toggle_slack $text]
         }
     }
     set route [reports::route_violations [reports::read_text [file join $logs 5_2_route.json]]]
@@ -106,7 +107,21 @@ if {$status} {
     fail $message
 }
 
+# the latest time after the clock pin edge at which the logic takes a toggle, and its
+# margin over the deadline that the model bench's late-toggle run is given; without
+# flow/toggle_deadline.tcl (make toggle-deadline writes it) the margin is not printed,
+# and its row fails
+set deadline [expr {$env(HAVIQ_TOGGLE_MAX_NS) + $toggle_slack}]
+
 puts "setup_slack_ns = $slack(max)"
 puts "hold_slack_ns = $slack(min)"
+puts [format "toggle_deadline_ns = %.4f" $deadline]
+set given [file join $root flow toggle_deadline.tcl]
+if {[file exists $given]} {
+    source $given
+    puts [format "toggle_deadline_margin_ps = %.1f" [expr {1000.0 * $deadline - $toggle_deadline_ps}]]
+} else {
+    puts stderr "flow: no $given, so no toggle deadline margin"
+}
 puts "violations = [expr {$route + $antenna}]"
 puts "area_um2 = $area"

@@ -83,6 +83,15 @@ proc reports::worst_slack {text mode} {
     return [lindex $values 0]
 }
 
+# sta.tcl's line "toggle setup slack 0.123", the toggle inputs' worst setup slack
+proc reports::toggle_slack {text} {
+    set values [regexp -all -line -inline {^\s*toggle setup slack\s+(\S+)\s*$} $text]
+    if {[llength $values] != 2} {
+        error "reports: no single toggle setup slack line"
+    }
+    return [number [lindex $values 1] "toggle setup slack"]
+}
+
 # the detailed router's own count, from the route step's metrics
 proc reports::route_violations {text} {
     if {[catch {json::json2dict $text} metrics]} {

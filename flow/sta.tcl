@@ -8,6 +8,14 @@ report_checks -path_delay max -format full_clock_expanded -digits 4
 report_checks -path_delay min -format full_clock_expanded -digits 4
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
+
+# the toggle inputs' own worst setup slack: with their input delay it is the latest
+# time after the clock pin edge at which the logic still takes a toggle
+set toggle_paths [find_timing_paths -from [get_ports {toggle[*]}] -path_delay max -group_path_count 1]
+if {[llength $toggle_paths] != 1} {
+    error "no setup path from the toggle inputs"
+}
+puts [format "toggle setup slack %.4f" [get_property [lindex $toggle_paths 0] slack]]
 check_antennas
 
 # logic cells only: fill, tap and decap cells are left out

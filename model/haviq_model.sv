@@ -25,11 +25,13 @@ module haviq_model (
     bit  edge_rising [EDGES];
     real capture_rise;
     real capture_fall;
+    real late_lost [2];     // widths of late edges, captured side, [rising]
+    real late_extra [2];    // and missed side
     real noise_white;
     real noise_flicker;
     real jitter_psd;
 
-    string keyword_list [6] = '{"fs", "curve", "edges", "capture", "noise", "jitter"};
+    string keyword_list [7] = '{"fs", "curve", "edges", "capture", "noise", "jitter", "late"};
 
     // options
     int seed = 1;
@@ -37,6 +39,7 @@ module haviq_model (
     int nonlinear_on = 1;
     int edges_on = 1;
     int master_only = 0;
+    int late_on = 1;
 
     // derived
     real ts;
@@ -80,7 +83,7 @@ module haviq_model (
         int    expected_edges;
         int    cut;
         int    m;
-        bit    seen [6];
+        bit    seen [7];
         int    key;
         bit    edge_seen [EDGES];
         string line;
@@ -164,6 +167,13 @@ module haviq_model (
                         if ($sscanf(line, "%s %f %s", extra, jitter_psd, extra) != 2 || jitter_psd < 0.0)
                             $fatal(1, "haviq_model: %s:%0d: 'jitter PSD' expected", path, line_number);
                     end
+                    6: begin
+                        if ($sscanf(line, "%s %f %f %f %f %s", extra, late_lost[1], late_extra[1],
+                                    late_lost[0], late_extra[0], extra) != 5
+                                || late_lost[1] < 0.0 || late_extra[1] < 0.0
+                                || late_lost[0] < 0.0 || late_extra[0] < 0.0)
+                            $fatal(1, "haviq_model: %s:%0d: 'late RISE_CAPTURED RISE_MISSED FALL_CAPTURED FALL_MISSED' expected", path, line_number);
+                    end
                 endcase
             end
         end
@@ -210,6 +220,7 @@ module haviq_model (
         void'($value$plusargs("nonlinear=%d", nonlinear_on));
         void'($value$plusargs("edges=%d", edges_on));
         void'($value$plusargs("master_only=%d", master_only));
+        void'($value$plusargs("late=%d", late_on));
         read_params(path);
         fit_line();
 
@@ -299,6 +310,26 @@ module haviq_model (
         return below[13:0] ^ below[27:14];
     endfunction
 
+    // Bits that the logic reads wrong at this clock: an edge that crossed the capture
+    // boundary less than late_lost[rising] before phi leaves its first flip-flop
+    // resolving past the logic's deadline, so its toggle reads 0 and the count is lost;
+    // one that crosses less than late_extra[rising] after phi can leave a glitch on the
+    // toggle at the deadline, read as 1, and the edge is counted again at the next clock.
+    task automatic late_bits(input real f, output logic [13:0] lost, output logic [13:0] extra);
+        real since;
+        lost = '0;
+        extra = '0;
+        if (f > 0.0)
+            for (int m = 0; m < EDGES; m++) begin
+                since = phi - edge_phase[m] - f * edge_time[m];
+                since = (since - $floor(since)) / f;
+                if (since < late_lost[edge_rising[m]])
+                    lost[m % 14] = 1'b1;
+                if (1.0 / f - since < late_extra[edge_rising[m]])
+                    extra[m % 14] = 1'b1;
+            end
+    endtask
+
     // ring and samplers
     always @(posedge clk) begin : ring
         real noise;
@@ -309,6 +340,9 @@ module haviq_model (
         real f;
         int  last_segment;
         logic [13:0] sample;
+        logic [13:0] read;
+        logic [13:0] lost;
+        logic [13:0] extra;
 
         noise = 0.0;
         if (noise_on) begin
@@ -349,9 +383,14 @@ module haviq_model (
             phi += jitter_sigma * $dist_normal(seed, 0, 1000000) * 1.0e-6;
         vin_last = vin;
 
-        // flip-flop pair and XOR of every bit
+        // flip-flop pair and XOR of every bit, as the logic reads it
         sample = sampled_levels(f);
-        toggle <= master_only ? (sample ^ level) & 14'b01010101010101 : sample ^ level;
+        read = sample ^ level;
+        if (late_on) begin
+            late_bits(f, lost, extra);
+            read = (read & ~lost) | extra;
+        end
+        toggle <= master_only ? read & 14'b01010101010101 : read;
         level = sample;
     end
 

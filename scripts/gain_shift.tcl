@@ -99,7 +99,7 @@ foreach {corner path} $corners {
         foreach bin $bins {
             foreach {kind master} {both 0 alone 1} {
                 lappend commands [list vvp -n $vvp +params=$params +seed=1 +mode=tone +bin=$bin \
-                    +noise=0 +nonlinear=0 +master_only=$master +record=[file join $work $corner.$mhz.$bin.$kind.txt]]
+                    +noise=0 +nonlinear=0 +late=0 +master_only=$master +record=[file join $work $corner.$mhz.$bin.$kind.txt]]
                 lappend logs [file join $work $corner.$mhz.$bin.$kind.log]
             }
         }

@@ -133,6 +133,194 @@ proc fit::capture_deck {header netlist flops first step} {
     join $lines \n
 }
 
+# late toggles
+
+# The samplers block as at the top level, every ring input held and every toggle loaded
+# by 12 fF, for the waveform of the flip-flops' clock: the late-toggle run replays it
+# at one sampler. The clock pin's edges land at 0.65, 3.15 and 5.65 ns.
+proc fit::late_clock_deck {header netlist root data} {
+    set spice [file join $root spice]
+    set lines [list "* haviq late toggles: the samplers' clock, their ring inputs held" \
+        ".option klu" ".include $header" ".include $netlist" \
+        ".include [file join $spice sampler.spice]" ".include [file join $spice samplers.spice]" "" \
+        "vdds vdds 0 {vdd}" "vddd vddd 0 {vdd}" "vddc vddc 0 {vdd}" \
+        "* clock through 50 ohm, 100 ps edges" \
+        "vclk clock_source 0 pulse(0 {vdd} 0.6n 100p 100p 1.15n 2.5n)" \
+        "rclk clock_source clk 50" \
+        "* ring pairs held at a 1 V swing" \
+        "vhold_p hold_p 0 dc 1" "vhold_n hold_n 0 dc 0" \
+        "xsamplers vdds vddd vddc 0 clk" \
+        "+ [lrepeat 7 hold_p] [lrepeat 7 hold_n]" \
+        "+ [lrepeat 7 hold_p] [lrepeat 7 hold_n]" \
+        "+ [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13} {string cat toggle $k}] samplers"]
+    for {set k 0} {$k < 14} {incr k} {
+        lappend lines "ctoggle$k toggle$k 0 12f"
+    }
+    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "save v(clk) v(xsamplers.ck)" "tran 1p 6.2n 0 5p" \
+        "let pin = v(clk)" "let clock = v(xsamplers.ck)" "wrdata $data pin clock" ".endc" ".end"
+    join $lines \n
+}
+
+# The clock record as {pin clock}: the clock pin's rising edge near NOMINAL at half
+# the supply, and the flip-flops' clock as PWL points within TOLERANCE volts up to
+# 2.4 ns after that edge, before the next pin edge starts; the PWL source holds the
+# last point after that
+proc fit::late_clock {table nominal vdd {tolerance 0.5e-3}} {
+    set times [measure::column $table time]
+    set pin {}
+    foreach crossing [measure::crossings $times [measure::column $table pin] [expr {$vdd / 2.0}] 0.1] {
+        lassign $crossing time sense
+        if {$sense == 1 && abs($time - $nominal) < 0.5e-9} {
+            set pin $time
+        }
+    }
+    if {$pin eq {}} {
+        error "fit: no clock pin edge near $nominal s in the clock record"
+    }
+    set values [measure::column $table clock]
+    set count 0
+    foreach time $times {
+        if {$time > $pin + 2.4e-9} {
+            break
+        }
+        incr count
+    }
+    if {$count < 3 || $count == [llength $times]} {
+        error "fit: the clock record ends before 2.4 ns after the pin edge, or holds too few points"
+    }
+    # each kept point starts the longest segment whose points lie within the tolerance
+    set kept [list 0]
+    set start 0
+    for {set end 2} {$end < $count} {incr end} {
+        set t0 [lindex $times $start]
+        set v0 [lindex $values $start]
+        set slope [expr {([lindex $values $end] - $v0) / ([lindex $times $end] - $t0)}]
+        for {set k [expr {$start + 1}]} {$k < $end} {incr k} {
+            if {abs($v0 + $slope * ([lindex $times $k] - $t0) - [lindex $values $k]) > $tolerance} {
+                set start [expr {$end - 1}]
+                lappend kept $start
+                break
+            }
+        }
+    }
+    lappend kept [expr {$count - 1}]
+    set points {}
+    foreach k $kept {
+        lappend points [lindex $times $k] [lindex $values $k]
+    }
+    list $pin $points
+}
+
+# One sampler on the recorded clock (PWL POINTS), with a ring pair edge of each
+# direction stepped across its first flip-flop's capture boundary. The logic reads the
+# toggle DEADLINE after the clock pin edge PIN; a toggle on the wrong side of half the
+# supply then is a count lost, or one counted twice. For each direction the run
+# bisects the boundary between edges captured at this clock and edges left to the
+# next, then, on each side, the distance from it within which the toggle is wrong at
+# the deadline: late_DIRECTION_captured_ps and late_DIRECTION_missed_ps, 0 where no
+# edge 1e-20 s from the boundary is wrong. The clock stops before its next edge, so
+# the first flip-flop keeps what it resolved to, and is read 1 ns after the deadline.
+namespace eval fit {
+    # bisection steps: the boundary within 1.8 ns / 2^40, about 2e-21 s, and each
+    # width within 0.2 % between 1e-20 s and 300 ps
+    variable late_boundary_steps 40
+    variable late_width_steps 14
+}
+
+proc fit::late_deck {header netlist root points pin deadline} {
+    if {$deadline <= 0 || $deadline > 3.0e-9} {
+        error "fit: a toggle deadline of $deadline s lies outside 0 to 3 ns after the clock pin edge"
+    }
+    variable late_boundary_steps
+    variable late_width_steps
+    set read [expr {$pin + $deadline}]
+    set check [expr {$read + 1e-9}]
+    set lines [list "* haviq late toggles: one sampler on the samplers' clock, ring edges across its capture" \
+        ".option klu reltol=1e-6" ".include $header" ".include $netlist" \
+        ".include [file join $root spice sampler.spice]" "" \
+        "vdds vdds 0 {vdd}" "vddd vddd 0 {vdd}" \
+        "vclock ck 0 pwl([join $points])" \
+        "* the ring pair through 1 kohm at a 1 V swing, 100 ps edges; the bisection sets the edge" \
+        "vring_p ring_p_source 0 pwl(0 0 1n 0 1.1n 1)" \
+        "vring_n ring_n_source 0 pwl(0 1 1n 1 1.1n 0)" \
+        "rring_p ring_p_source ring_p 1k" "rring_n ring_n_source ring_n 1k" \
+        "xs vdds vddd 0 ck ring_p ring_n toggle sampler" \
+        "* the logic's input flip-flop and its wire" \
+        "ctoggle toggle 0 12f" "" \
+        ".control" "set num_threads=1" "save v(toggle) v(xs.now)" "setplot const" \
+        "let half = @vddd\[dc\] / 2" \
+        "* a vector of another plot takes a value only once it exists" \
+        "let captured = 0" "let read_high = 0" "let wrong = 0" \
+        "let ring_p = vector(6) * 0" "let ring_n = vector(6) * 0" \
+        [format "let early = %.6e" [expr {$pin - 600e-12}]] \
+        [format "let late = %.6e" [expr {$pin + 1200e-12}]]]
+    foreach direction {rise fall} {
+        # the data pin rises when ring_p does
+        lassign [expr {$direction eq "rise" ? {0 1} : {1 0}}] old new
+        set compare [expr {$direction eq "rise" ? "gt" : "lt"}]
+        set run [list \
+            "let const.ring_p\[2\] = edge" "let const.ring_p\[4\] = edge + 100p" \
+            "let const.ring_n\[2\] = edge" "let const.ring_n\[4\] = edge + 100p" \
+            "alter @vring_p\[pwl\] = ring_p" "alter @vring_n\[pwl\] = ring_n" \
+            [format "tran 20p %.6e" $check] \
+            [format "meas tran toggle_read find v(toggle) at=%.6e" $read] \
+            [format "meas tran now_settled find v(xs.now) at=%.6e" $check] \
+            "let const.captured = now_settled $compare half" \
+            "let const.read_high = toggle_read gt half" "let const.wrong = abs(read_high - captured)" \
+            "setplot const" "destroy all"]
+        lappend lines "" "* $direction" \
+            "let ring_p\[1\] = $old" "let ring_p\[3\] = $old" "let ring_p\[5\] = $new" \
+            "let ring_n\[1\] = $new" "let ring_n\[3\] = $new" "let ring_n\[5\] = $old" \
+            "let edge = early" {*}$run \
+            "if captured = 0" "echo Error: late: a $direction edge 600 ps before the clock pin edge was not captured" "end" \
+            "let edge = late" {*}$run \
+            "if captured = 1" "echo Error: late: a $direction edge 1.2 ns after the clock pin edge was captured" "end" \
+            "let lo = early" "let hi = late" "let k = 0" \
+            "while k < $late_boundary_steps" \
+            "let edge = (lo + hi) / 2" {*}$run \
+            "if captured" "let lo = edge" "else" "let hi = edge" "end" \
+            "let k = k + 1" "end"
+        foreach side {captured missed} {
+            set at [expr {$side eq "captured" ? "lo - exp(" : "hi + exp("}]
+            lappend lines \
+                "let a = ln(1e-20)" "let b = ln(300e-12)" \
+                "let edge = ${at}b)" {*}$run \
+                "if wrong" "echo Error: late: a $direction edge 300 ps from the capture boundary reaches the logic late" "end" \
+                "let edge = ${at}a)" {*}$run \
+                "if wrong" \
+                "let k = 0" \
+                "while k < $late_width_steps" \
+                "let m = (a + b) / 2" "let edge = ${at}m)" {*}$run \
+                "if wrong" "let a = m" "else" "let b = m" "end" \
+                "let k = k + 1" "end" \
+                "let late_${direction}_${side}_ps = exp(b) * 1e12" \
+                "else" \
+                "let late_${direction}_${side}_ps = 0" \
+                "end" \
+                "print late_${direction}_${side}_ps"
+        }
+        lappend lines "let boundary_${direction}_ps = (lo - early) * 1e12" "print boundary_${direction}_ps"
+    }
+    lappend lines ".endc" ".end"
+    join $lines \n
+}
+
+# the late run's widths in s, as {rise_captured rise_missed fall_captured fall_missed}
+proc fit::late {figures} {
+    set widths {}
+    foreach direction {rise fall} {
+        foreach side {captured missed} {
+            set width [fit::figure $figures late_${direction}_${side}_ps]
+            if {$width < 0} {
+                error "fit: late_${direction}_${side}_ps reads $width"
+            }
+            lappend widths [expr {$width * 1e-12}]
+        }
+    }
+    return $widths
+}
+
 # "name = value" lines of a run's output, as a dict; a measure's trailing
 # from= and to= are ignored
 proc fit::figures {text} {
@@ -432,12 +620,15 @@ proc fit::jitter {power frequency supply characteristic temperature {eta 1.0}} {
 
 # parameter file
 
-proc fit::parameters {fs curve edges capture noise jitter} {
+proc fit::parameters {fs curve edges capture noise jitter late} {
     if {[llength $edges] != 28} {
         error "fit: 28 edges expected, [llength $edges] given"
     }
     if {[llength $capture] != 2 || [llength $noise] != 2} {
         error "fit: capture and noise take two values each"
+    }
+    if {[llength $late] != 4} {
+        error "fit: late takes four widths"
     }
     set lines [list "fs [format %.6g $fs]" "curve [llength $curve]"]
     foreach point [lsort -real -index 0 $curve] {
@@ -453,6 +644,9 @@ proc fit::parameters {fs curve edges capture noise jitter} {
     lappend lines [format "noise %.4e %.4e" {*}$noise]
     lappend lines "# white frequency noise from the ring phase-noise formula, an estimate"
     lappend lines [format "jitter %.4e" $jitter]
+    lappend lines "# widths of edge times whose toggle the logic reads wrong: rise captured, rise missed,"
+    lappend lines "# fall captured, fall missed"
+    lappend lines [format "late %.4e %.4e %.4e %.4e" {*}$late]
     foreach line $lines {
         if {[regexp -nocase {nan|inf} $line]} {
             error "fit: parameter line '$line' holds no number"

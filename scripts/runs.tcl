@@ -171,11 +171,13 @@ proc runs::level_figures {root tags} {
 }
 
 # The model's block runs at a corner: the tuning sweep (curve, edge delays, ring
-# current), the noise bench (front-end density, ring supply) and a row of flip-flops
-# (capture offsets). The converter bench runs them beside its level runs for the
-# agreement, and the model bench alone for its tone records.
+# current), the noise bench (front-end density, ring supply), a row of flip-flops
+# (capture offsets) and the late-toggle pair, the samplers' clock and then one sampler
+# on it (widths of edge times that reach the logic late). The converter bench runs
+# them beside its level runs for the agreement, and the model bench alone for its
+# tone records.
 namespace eval runs {
-    variable fit_runs {tuning noise capture}
+    variable fit_runs {tuning capture late_clock noise}
     variable tuning_start 140e-9
     variable tuning_settle 35e-9
     variable edge_level 0.9
@@ -206,13 +208,33 @@ proc runs::fit_decks {root header netlist} {
         write_file $name.sp $text
     }
     write_file capture.sp [fit::capture_deck $header $netlist $capture_flops $capture_first $capture_step]
-    foreach file {tuning.dat capture.dat noise_0v70.dat noise_0v90.dat noise_1v10.dat} {
+    write_file late_clock.sp [fit::late_clock_deck $header $netlist $root late_clock.dat]
+    foreach file {tuning.dat capture.dat late_clock.dat late.sp noise_0v70.dat noise_0v90.dat noise_1v10.dat} {
         file delete $file
     }
     return $fit_runs
 }
 
-# checks the fit runs, once they have ended, and writes their fits to model.params
+# waits for the late_clock run, then starts the late run on its clock with the logic's
+# deadline (flow/toggle_deadline.tcl)
+proc runs::start_late {root header netlist vdd} {
+    variable table
+    variable label
+    while {[dict exists $table late_clock] && [dict get $table late_clock status] eq "running"} {
+        vwait ::runs::running
+    }
+    if {![dict exists $table late_clock] || [dict get $table late_clock status] ne "ok"} {
+        error "$label: the late_clock run did not end well (log late_clock.log)"
+    }
+    check_run late_clock.log late_clock.dat
+    source [file join $root flow toggle_deadline.tcl]
+    lassign [fit::late_clock [measure::read_table late_clock.dat] 3.15e-9 $vdd] pin points
+    write_file late.sp [fit::late_deck $header $netlist $root $points $pin [expr {$toggle_deadline_ps * 1e-12}]]
+    start late [list ngspice -b late.sp] late.log
+}
+
+# checks the fit runs, once they have ended, writes their fits to model.params and
+# returns the late widths
 proc runs::fit_parameters {fs vdd temperature} {
     variable tuning_start
     variable tuning_settle
@@ -223,6 +245,7 @@ proc runs::fit_parameters {fs vdd temperature} {
     check_run tuning.log tuning.dat
     set noise_log [check_run noise.log {}]
     check_run capture.log capture.dat
+    set late_log [check_run late.log {}]
 
     # curve and edges
     set table [measure::read_table tuning.dat]
@@ -267,7 +290,13 @@ proc runs::fit_parameters {fs vdd temperature} {
     say [format "ring at vin %.2f V: %.4g MHz, %.4g uA, supply %.4g V, %.4g uW; jitter estimate %.3e Hz^2/Hz" \
         $edge_level [expr {$frequency / 1e6}] [expr {$current * 1e6}] $supply [expr {$power * 1e6}] $jitter]
 
-    write_file model.params [fit::parameters $fs $curve $edges $capture $noise $jitter]
+    # late toggles
+    set late [fit::late [fit::figures $late_log]]
+    say [format "toggles read wrong at the logic's deadline: rise %.3g ps captured, %.3g ps missed; fall %.3g ps captured, %.3g ps missed" \
+        {*}[lmap width $late {expr {$width * 1e12}}]]
+
+    write_file model.params [fit::parameters $fs $curve $edges $capture $noise $jitter $late]
+    return $late
 }
 
 # compiles haviq_model with its bench and returns the command that runs it on model.params

@@ -49,6 +49,14 @@ test slack-garbled {a garbled slack fails} -body {
     reports::worst_slack "worst slack max INF" max
 } -returnCodes error -match glob -result {*not a number}
 
+test toggle-slack {the toggle inputs' setup slack is read from its own line} -body {
+    reports::toggle_slack [case flow_sta.log]
+} -result 0.6910
+
+test toggle-slack-absent {a report without the toggle inputs' slack fails} -body {
+    reports::toggle_slack "worst slack max 0.2"
+} -returnCodes error -result {reports: no single toggle setup slack line}
+
 # violations and area
 
 test antenna-count {antenna net violations are counted, not pin violations} -body {

@@ -101,6 +101,32 @@ proc garbled {name edit} {
     return $path
 }
 
+# late toggles: widths of a tenth of the 2.5 ns clock period on one side
+
+test late-lost {edges within the captured-side width are lost: the count falls by a tenth} -body {
+    lassign [simulate [garbled lost [list string map {"late 0.0 0.0 0.0 0.0" "late 250e-12 0.0 250e-12 0.0"}]] +noise=0 +vin=0.9] count
+    near $count [expr {0.9 * [expected 60.13e6]}] 0.005
+} -result 1
+
+test late-extra {edges within the missed-side width are counted twice: the count rises by a tenth} -body {
+    lassign [simulate [garbled extra [list string map {"late 0.0 0.0 0.0 0.0" "late 0.0 250e-12 0.0 250e-12"}]] +noise=0 +vin=0.9] count
+    near $count [expr {1.1 * [expected 60.13e6]}] 0.005
+} -result 1
+
+test late-direction {a width for falling edges alone loses half as many} -body {
+    lassign [simulate [garbled fall [list string map {"late 0.0 0.0 0.0 0.0" "late 0.0 0.0 250e-12 0.0"}]] +noise=0 +vin=0.9] count
+    near $count [expr {0.95 * [expected 60.13e6]}] 0.005
+} -result 1
+
+test late-off {late=0 leaves the widths out} -body {
+    lassign [simulate [garbled off [list string map {"late 0.0 0.0 0.0 0.0" "late 250e-12 0.0 250e-12 0.0"}]] +noise=0 +late=0 +vin=0.9] count
+    near $count [expected 60.13e6] 0.003
+} -result 1
+
+test params-late-negative {a negative late width is fatal} -body {
+    simulate [garbled negative [list string map {"late 0.0 0.0 0.0 0.0" "late -1e-12 0.0 0.0 0.0"}]] +noise=0
+} -returnCodes error -match glob -result {*'late RISE_CAPTURED*}
+
 test params-short-curve {a curve cut short is fatal} -body {
     simulate [garbled short [list string map {"0.90 60.13e6\n" ""}]] +noise=0
 } -returnCodes error -match glob -result {*FATAL*}

@@ -282,18 +282,68 @@ test parameters {the parameter file is written in its format} -body {
     for {set m 0} {$m < 28} {incr m} {
         lappend edges [list $m [expr {$m == 1 ? 1.5e-12 : 0.0}] [expr {$m % 2 ? "f" : "r"}]]
     }
-    set text [fit::parameters 400e6 {{0.9 6e7} {0.7 2e7} {1.1 1e8}} $edges {1e-11 -1e-11} {1e-16 2e-12} 3e3]
+    set text [fit::parameters 400e6 {{0.9 6e7} {0.7 2e7} {1.1 1e8}} $edges {1e-11 -1e-11} {1e-16 2e-12} 3e3 {0 0 0 0}]
     lrange [split $text \n] 0 7
 } -result {{fs 4e+08} {curve 3} {0.7000 2.000000e+07} {0.9000 6.000000e+07} {1.1000 1.000000e+08} {edges 28} {0 0.0000e+00 r} {1 1.5000e-12 f}}
 
-test parameters-tail {capture, noise and jitter close the file} -body {
+test parameters-tail {capture, noise, jitter and the late widths close the file} -body {
     set edges [lrepeat 28 {0 0.0 r}]
-    lrange [split [fit::parameters 400e6 {{0.7 2e7}} $edges {1e-11 -1e-11} {1e-16 2e-12} 3e3] \n] end-4 end
-} -result {{capture 1.0000e-11 -1.0000e-11} {noise 1.0000e-16 2.0000e-12} {# white frequency noise from the ring phase-noise formula, an estimate} {jitter 3.0000e+03} {}}
+    lrange [split [fit::parameters 400e6 {{0.7 2e7}} $edges {1e-11 -1e-11} {1e-16 2e-12} 3e3 {1e-13 0 2e-12 3e-15}] \n] end-7 end
+} -result {{capture 1.0000e-11 -1.0000e-11} {noise 1.0000e-16 2.0000e-12} {# white frequency noise from the ring phase-noise formula, an estimate} {jitter 3.0000e+03} {# widths of edge times whose toggle the logic reads wrong: rise captured, rise missed,} {# fall captured, fall missed} {late 1.0000e-13 0.0000e+00 2.0000e-12 3.0000e-15} {}}
 
 test parameters-edges {27 edges fail} -body {
-    fit::parameters 400e6 {{0.7 2e7}} [lrepeat 27 {0 0.0 r}] {0 0} {1e-16 0} 1
+    fit::parameters 400e6 {{0.7 2e7}} [lrepeat 27 {0 0.0 r}] {0 0} {1e-16 0} 1 {0 0 0 0}
 } -returnCodes error -result {fit: 28 edges expected, 27 given}
+
+test parameters-late {three late widths fail} -body {
+    fit::parameters 400e6 {{0.7 2e7}} [lrepeat 28 {0 0.0 r}] {0 0} {1e-16 0} 1 {0 0 0}
+} -returnCodes error -result {fit: late takes four widths}
+
+# late toggles
+
+test late-widths {the late run's widths in ps become seconds, rise before fall} -body {
+    lmap width [fit::late [fit::figures "late_rise_captured_ps = 9.1e-02\nlate_rise_missed_ps = 0.0\nlate_fall_captured_ps = 1.43\nlate_fall_missed_ps = 2.5e-03"]] {format %.3g $width}
+} -result {9.1e-14 0 1.43e-12 2.5e-15}
+
+test late-missing {a late run without a width fails} -body {
+    fit::late [fit::figures "late_rise_captured_ps = 9.1e-02\nlate_rise_missed_ps = 0.0\nlate_fall_captured_ps = 1.43"]
+} -returnCodes error -result {fit: the run printed no late_fall_missed_ps}
+
+# a clock record: the pin rising through half of 1.8 V at 3.15 ns, the flip-flops'
+# clock a ramp from 3.3 to 3.7 ns with one point 0.3 mV off the straight line, and a
+# point at 6 ns, past the 2.4 ns that the replay keeps
+proc clock_table {} {
+    set time {0 3.0e-9 3.1e-9 3.2e-9 3.3e-9 3.4e-9 3.5e-9 3.6e-9 3.7e-9 5.0e-9 6.0e-9}
+    set pin {0 0 0.4 1.4 1.8 1.8 1.8 1.8 1.8 1.8 0}
+    set clock {0 0 0 0 0 0.45 0.9003 1.35 1.8 1.8 0}
+    dict create time $time pin $pin clock $clock
+}
+
+test late-clock {the pin edge is found and the clock kept at its corners, within 0.5 mV} -body {
+    lassign [fit::late_clock [clock_table] 3.15e-9 1.8] pin points
+    list [format %.4g $pin] $points
+} -result {3.15e-09 {0 0 3.3e-9 0 3.7e-9 1.8 5.0e-9 1.8}}
+
+test late-clock-short {a record that ends within 2.4 ns of the pin edge fails} -body {
+    set table [clock_table]
+    foreach name {time pin clock} {
+        dict set table $name [lrange [dict get $table $name] 0 end-1]
+    }
+    fit::late_clock $table 3.15e-9 1.8
+} -returnCodes error -match glob -result {fit: the clock record ends before 2.4 ns*}
+
+test late-clock-tolerance {a point 0.3 mV off the line is kept at a 0.2 mV tolerance} -body {
+    lassign [fit::late_clock [clock_table] 3.15e-9 1.8 0.2e-3] pin points
+    expr {[lsearch $points 0.9003] >= 0}
+} -result 1
+
+test late-clock-no-edge {a record without the pin edge fails} -body {
+    fit::late_clock [clock_table] 5.65e-9 1.8
+} -returnCodes error -result {fit: no clock pin edge near 5.65e-9 s in the clock record}
+
+test late-deadline {a deadline beyond 3 ns fails} -body {
+    fit::late_deck h n r {0 0 1e-9 1.8} 3.15e-9 3.5e-9
+} -returnCodes error -match glob -result {fit: a toggle deadline of 3.5e-9 s lies outside*}
 
 # agreement
 
