@@ -4,10 +4,13 @@
 + toggle0 toggle1 toggle2 toggle3 toggle4 toggle5 toggle6
 + toggle7 toggle8 toggle9 toggle10 toggle11 toggle12 toggle13
 
-* one clkbuf_2 drives all 28 flip-flops on a single net, with no branch skew; it
-* takes 13 uW less than a clkbuf_4 at tt, for an 0.83 ns clock slew and 610 ps of
-* latency at ss_cold (0.42 ns and 403 ps), which the logic's input delay carries
-xclock clk vss vss vddc vddc ck sky130_fd_sc_hd__clkbuf_2
+* one clkbuf_8 drives all 28 flip-flops on a single net, with no branch skew. A first
+* flip-flop that a data edge leaves near its capture boundary must resolve, and its
+* toggle settle, before the logic's deadline; a sharp clock edge and a short latency
+* give it the time. At ss_cold a clkbuf_2 (0.83 ns slew, 610 ps latency) let 313 ppm
+* of edges reach the logic late and a clkbuf_4 94 ppm; the clkbuf_8 lets 41 ppm, for
+* about 38 uW more than the clkbuf_2 at tt
+xclock clk vss vss vddc vddc ck sky130_fd_sc_hd__clkbuf_8
 
 * clock wire, 300 um along the row of samplers at 0.1 fF per um
 cck ck vss 30f
