@@ -17,10 +17,10 @@ startup       deck      vin at 0.7 V, en rises at 100 ns, 620 ns                
 overrange     deck      vin at 1.3 V and at vdda, 271 ns                                      fmax_mhz
 converter     command   whole converter with the logic's summation in d_cosim, one 401 ns     code_error_pct, power_mw with its split by
                         run for each of vin 0.7, 0.9 and 1.1 V, 100 clocks each; beside       part, power_mean_mw, clock_latency_ps,
-                        them the tuning, noise and capture runs that fit the model, then      agreement_pct
-                        haviq_model at the same three levels
-model         command   tuning, noise and capture runs, their fits, then haviq_model's        sndr_db, sqnr_gain_db
-                        tone records in Icarus; no whole-converter run
+                        them the tuning, noise, capture and late-toggle runs that fit the     agreement_pct
+                        model, then haviq_model at the same three levels
+model         command   tuning, noise, capture and late-toggle runs, their fits, then         sndr_db, sqnr_gain_db, late_ppm
+                        haviq_model's tone records in Icarus; no whole-converter run
 logic         command   haviq_dsp against haviq_model, and the reset test, in Icarus          failures, reset_unknowns
 flow          command   OpenROAD-flow-scripts on sky130hd, 2.5 ns clock, slow and fast        setup_slack_ns, hold_slack_ns, violations,
                         Liberty with a 5 % derate                                             area_um2
@@ -36,7 +36,9 @@ Converter bench
 Model bench
 -----------
 
-``benches/model.tcl`` takes the parameters of haviq_model from three transistor runs at the corner that it is given, which it shares with the converter bench through ``scripts/runs.tcl``. It writes copies of the tuning and noise decks with signoff's header and netlist in place of the cells from ``build/``, and a deck of 61 flip-flops whose data edges move from 250 ps before to 50 ps after the clock edge in 5 ps steps. ngspice reads signoff's ``.spiceinit`` through ``SPICE_USERINIT_DIR``, so the tuning copy gives the tuning bench's frequencies exactly.
+``benches/model.tcl`` takes the parameters of haviq_model from transistor runs at the corner that it is given, which it shares with the converter bench through ``scripts/runs.tcl``. It writes copies of the tuning and noise decks with signoff's header and netlist in place of the cells from ``build/``, a deck of 61 flip-flops whose data edges move from 250 ps before to 50 ps after the clock edge in 5 ps steps, and the late-toggle pair. ngspice reads signoff's ``.spiceinit`` through ``SPICE_USERINIT_DIR``, so the tuning copy gives the tuning bench's frequencies exactly.
+
+The late-toggle pair finds the data edge times whose toggle the logic reads wrong. ``late_clock`` runs the samplers block as at the top level, every ring input held and every toggle loaded by 12 fF, and records the flip-flops' clock. ``late`` replays that clock at one sampler, up to 2.4 ns after the clock pin edge and held from there, so that the first flip-flop keeps what it resolved to. For a ring pair edge of each direction through 1 kohm at a 1 V swing with 100 ps edges, it bisects the first flip-flop's capture boundary in 40 steps (to about 2e-21 s), then on each side the distance within which the toggle lies on the wrong side of vdd/2 at the logic's deadline, against what the first flip-flop resolved to 1 ns later, in 14 steps between 1e-20 s and 300 ps (``fit::late_clock``, ``fit::late_deck``). A first flip-flop still between 20 % and 80 % of the supply then counts as wrong. The deadline, 2551.6 ps after the clock pin edge with the clkbuf_2 and now ``flow/toggle_deadline.tcl``, is the toggle inputs' delay plus their worst setup slack at the slow Liberty, written by ``make toggle-deadline``; the flow bench prints the routed logic's own figure and its margin over it (row toggle_deadline). Its ngspice runs use reltol 1e-6: at ss_cold the sum of the four widths came within 4 % of runs at reltol 1e-7, with the clkbuf_2 (1.573 ps against 1.626 ps) and with the clkbuf_8 (0.206 ps against 0.204 ps), though the small rising-data widths moved by up to 15 %.
 
 ==========  ===========================================  =====================================================================
 Parameter   Run                                          Fit
@@ -47,6 +49,11 @@ edges       tuning sweep, 0.9 V level                    mean time of each level
                                                          mean over the 28 removed
 capture     61 flip-flops                                data-to-clock time at which each direction is still captured, about
                                                          the mean of the two
+late        late-toggle pair                             widths of edge times about the capture boundary whose toggle is
+                                                         wrong at the logic's deadline, for each direction and side: the
+                                                         model drops the toggle of an edge that crossed less than the
+                                                         captured-side width before the clock, and adds one for an edge that
+                                                         crosses less than the missed-side width after it
 noise       noise bench, worst of its three levels       density fitted to white plus flicker/f in relative error
 jitter      tuning sweep and noise bench at 0.9 V        white frequency noise from the phase-noise formula of a ring of CMOS
                                                          inverters (A. A. Abidi, "Phase Noise and Jitter in CMOS Ring
@@ -54,7 +61,7 @@ jitter      tuning sweep and noise bench at 0.9 V        white frequency noise f
                                                          V_char = (V_ring - 0.4 V) / (2/3) and eta = 1 assumed; an estimate
 ==========  ===========================================  =====================================================================
 
-Icarus then runs the model with ``benches/model_tb.sv``: a -6 dBFS tone at bin 41 of a 16384-count record (about 1.001 MHz) after 1024 clocks for the SNDR, and nine tones at bins 33 to 49 (0.81 to 1.20 MHz) with noise and nonlinearity off, each for both rings and for the master alone, for the SQNR gain. The gain is the mean noise of the nine master-alone records over the mean noise of the nine records with both rings (``sndr::mean_gain``), since one noise-free record's tonal quantisation error moves the gain by about a decibel from tone to tone. ``scripts/sndr.tcl`` takes the signal bin alone as signal and every other bin up to 5 MHz, DC excluded, as noise and distortion. The ring jitter is an estimate, and both the bench and the model say so in their logs.
+Icarus then runs the model with ``benches/model_tb.sv``: a -6 dBFS tone at bin 41 of a 16384-count record (about 1.001 MHz) after 1024 clocks for the SNDR, and nine tones at bins 33 to 49 (0.81 to 1.20 MHz) with noise, nonlinearity and late toggles off, each for both rings and for the master alone, for the SQNR gain. The gain is the mean noise of the nine master-alone records over the mean noise of the nine records with both rings (``sndr::mean_gain``), since one noise-free record's tonal quantisation error moves the gain by about a decibel from tone to tone. ``scripts/sndr.tcl`` takes the signal bin alone as signal and every other bin up to 5 MHz, DC excluded, as noise and distortion. The ring jitter is an estimate, and both the bench and the model say so in their logs. late_ppm is the sum of the four widths over two clock periods: the share of all edges read wrong, half of them rising.
 
 Planted faults
 --------------

@@ -220,7 +220,9 @@ proc fit::late_clock {table nominal vdd {tolerance 0.5e-3}} {
 # next, then, on each side, the distance from it within which the toggle is wrong at
 # the deadline: late_DIRECTION_captured_ps and late_DIRECTION_missed_ps, 0 where no
 # edge 1e-20 s from the boundary is wrong. The clock stops before its next edge, so
-# the first flip-flop keeps what it resolved to, and is read 1 ns after the deadline.
+# the first flip-flop keeps what it resolved to, and is read 1 ns after the deadline;
+# one still between 20 % and 80 % of the supply then counts as wrong too, since its
+# toggle at the deadline was no settled level.
 namespace eval fit {
     # bisection steps: the boundary within 1.8 ns / 2^40, about 2e-21 s, and each
     # width within 0.2 % between 1e-20 s and 300 ps
@@ -249,9 +251,9 @@ proc fit::late_deck {header netlist root points pin deadline} {
         "* the logic's input flip-flop and its wire" \
         "ctoggle toggle 0 12f" "" \
         ".control" "set num_threads=1" "save v(toggle) v(xs.now)" "setplot const" \
-        "let half = @vddd\[dc\] / 2" \
+        "let half = @vddd\[dc\] / 2" "let low = @vddd\[dc\] * 0.2" "let high = @vddd\[dc\] * 0.8" \
         "* a vector of another plot takes a value only once it exists" \
-        "let captured = 0" "let read_high = 0" "let wrong = 0" \
+        "let captured = 0" "let read_high = 0" "let above_low = 0" "let below_high = 0" "let wrong = 0" \
         "let ring_p = vector(6) * 0" "let ring_n = vector(6) * 0" \
         [format "let early = %.6e" [expr {$pin - 600e-12}]] \
         [format "let late = %.6e" [expr {$pin + 1200e-12}]]]
@@ -268,6 +270,8 @@ proc fit::late_deck {header netlist root points pin deadline} {
             [format "meas tran now_settled find v(xs.now) at=%.6e" $check] \
             "let const.captured = now_settled $compare half" \
             "let const.read_high = toggle_read gt half" "let const.wrong = abs(read_high - captured)" \
+            "let const.above_low = now_settled gt low" "let const.below_high = now_settled lt high" \
+            "let const.wrong = wrong + above_low * below_high - wrong * above_low * below_high" \
             "setplot const" "destroy all"]
         lappend lines "" "* $direction" \
             "let ring_p\[1\] = $old" "let ring_p\[3\] = $old" "let ring_p\[5\] = $new" \
