@@ -38,7 +38,7 @@ Model bench
 
 ``benches/model.tcl`` takes the parameters of haviq_model from transistor runs at the corner that it is given, which it shares with the converter bench through ``scripts/runs.tcl``. It writes copies of the tuning and noise decks with signoff's header and netlist in place of the cells from ``build/``, a deck of 61 flip-flops whose data edges move from 250 ps before to 50 ps after the clock edge in 5 ps steps, and the late-toggle pair. ngspice reads signoff's ``.spiceinit`` through ``SPICE_USERINIT_DIR``, so the tuning copy gives the tuning bench's frequencies exactly.
 
-The late-toggle pair finds the data edge times whose toggle the logic reads wrong. ``late_clock`` runs the samplers block as at the top level, every ring input held and every toggle loaded by 12 fF, and records the flip-flops' clock. ``late`` replays that clock at one sampler, up to 2.4 ns after the clock pin edge and held from there, so that the first flip-flop keeps what it resolved to. For a ring pair edge of each direction through 1 kohm at a 1 V swing with 100 ps edges, it bisects the first flip-flop's capture boundary in 40 steps (to about 2e-21 s), then on each side the distance within which the toggle lies on the wrong side of vdd/2 at the logic's deadline, against what the first flip-flop resolved to 1 ns later, in 14 steps between 1e-20 s and 300 ps (``fit::late_clock``, ``fit::late_deck``). A first flip-flop still between 20 % and 80 % of the supply then counts as wrong. The deadline, 2551.6 ps after the clock pin edge with the clkbuf_2 and now ``flow/toggle_deadline.tcl``, is the toggle inputs' delay plus their worst setup slack at the slow Liberty, written by ``make toggle-deadline``; the flow bench prints the routed logic's own figure and its margin over it (row toggle_deadline). Its ngspice runs use reltol 1e-6: at ss_cold the sum of the four widths came within 4 % of runs at reltol 1e-7, with the clkbuf_2 (1.573 ps against 1.626 ps) and with the clkbuf_8 (0.206 ps against 0.204 ps), though the small rising-data widths moved by up to 15 %.
+The late-toggle pair finds the data edge times whose toggle the logic reads wrong. ``late_clock`` runs the samplers block as at the top level, every ring input held and every toggle loaded by 12 fF, and records the flip-flops' clock. ``late`` replays that clock at one sampler, up to 2.4 ns after the clock pin edge and held from there, so that the first flip-flop keeps what it resolved to. For a ring pair edge of each direction through 1 kohm at a 1 V swing with 100 ps edges, it bisects the first flip-flop's capture boundary in 40 steps (to about 2e-21 s), then on each side the distance within which the toggle lies on the wrong side of vdd/2 at the logic's deadline, against what the first flip-flop resolved to 1 ns later, in 14 steps between 1e-20 s and 300 ps (``fit::late_clock``, ``fit::late_deck``). A first flip-flop still between 20 % and 80 % of the supply then counts as wrong. The deadline, 2556.2 ps after the clock pin edge in ``flow/toggle_deadline.tcl``, is the toggle inputs' delay plus their worst setup slack at the slow Liberty, written by ``make toggle-deadline``; the flow bench prints the routed logic's own figure and its margin over it (row toggle_deadline). Its ngspice runs use reltol 1e-6: at ss_cold the sum of the four widths came within 4 % of runs at reltol 1e-7, with the clkbuf_2 (1.573 ps against 1.626 ps) and with the clkbuf_8 (0.206 ps against 0.204 ps), though the small rising-data widths moved by up to 15 %.
 
 ==========  ===========================================  =====================================================================
 Parameter   Run                                          Fit
@@ -69,7 +69,7 @@ Planted faults
 Each fault is a patch that signoff applies to a copy of the project. The first lines of each say that it is a deliberate test bug.
 
 ==========================================  =====================================================  =================  ==========================================
-Patch                                       Slip                                                   Check that fails   Result in run H
+Patch                                       Slip                                                   Check that fails   Result in run I
 ==========================================  =====================================================  =================  ==========================================
 tests/faults/unfiltered_replica.patch       the replica's RC filter bypassed                       noise              caught
 tests/faults/knee_input_on_reference.patch  the knee pair's input gate on its reference net        sndr               caught
@@ -101,6 +101,8 @@ logic                  13 s                                   Icarus
 flow                   205 s                                  OpenROAD on all cores
 =====================  ===========  ===========  ===========  ===========
 
+The table is of run H, before the late-toggle pair. In run I that pair (``late_clock`` about 20 s and ``late`` about 90 s on a free core, one after the other) ran at each corner in the model and the converter bench beside their tuning runs, which it does not outlast: over the six it took 54 run-minutes, as did those tuning runs, with the machine shared by two more ngspice runs for the first 11 minutes of the 29.
+
 The converter bench holds over half of the run-minutes: at each corner its three 401 ns runs of the whole converter with 28 clocked flip-flops take about nine minutes each with the cores shared, beside its tuning, capture and noise runs (about six, four and one minute). It is the only bench that runs the whole converter, so the faults, which rerun the model bench under knee_input_on_reference and the noise and logic benches under their own faults, took 250 s. Before the agreement moved to the converter bench the whole converter ran 36 times in CI, and run F took 62 minutes on another machine (33 minutes of benches and 25 of faults).
 
 Runs
@@ -119,4 +121,6 @@ F      efc5feb  62 min      tone record settings in one place; commit 375fac6, w
 G      56f66b5  19.4 min    wire loads in the level shifter and the V-to-I converter, the fourth power attempt (V-to-I overhead
                             cut, clkbuf_2), the agreement judged in the converter bench, the mismatch_frequency row
 H      327a463  20.0 min    the mismatch bench at vin 1.25 V
+I      49f31df  28.6 min    the late-toggle pair in the model and converter benches, a clkbuf_8 for the samplers, rows late_toggles
+                            and toggle_deadline; two more ngspice runs shared the machine for its first 11 minutes
 =====  =======  ==========  =================================================================================================

@@ -35,32 +35,32 @@ The supply runs from 1.71 V to 1.89 V and the temperature from -40 C to 125 C. T
 Rows of the specification
 -------------------------
 
-Run H is the sign-off run of ``.ci/run`` on a clean clone of commit 327a463 (20 minutes on eight cores; SIGNOFF OPEN for signoff/haviq.toml with power, sqnr_gain and the fault half_slave_mirror open, all in signoff/pending, and SIGNOFF PASS for signoff/core.toml). The table is generated from that run's ``spec/values.csv`` by ``scripts/datasheet_tables.tcl`` (``doc/datasheet_tables.rst``, not edited by hand). Every transistor figure there simulates the drawn core from its extracted layout, with the V-to-I converter, the level shifters and the samplers from their schematics; the model rows come from the model bench's fits at each corner; the logic rows from the flow and logic benches, which run once.
+Run I is the sign-off run of ``.ci/run`` on a clean clone of commit 49f31df (29 minutes on eight cores; SIGNOFF OPEN for signoff/haviq.toml with power, sqnr_gain and the fault half_slave_mirror open, all in signoff/pending, and SIGNOFF PASS for signoff/core.toml). The table is generated from that run's ``spec/values.csv`` by ``scripts/datasheet_tables.tcl`` (``doc/datasheet_tables.rst``, not edited by hand). Every transistor figure there simulates the drawn core from its extracted layout, with the V-to-I converter, the level shifters and the samplers from their schematics; the model rows come from the model bench's fits at each corner; the logic rows from the flow and logic benches, which run once.
 
 .. include:: datasheet_tables.rst
 
-The drawn core's own row (``signoff/core.toml``, same run H): the interpolated edge on the extracted core with vin at 1.1 V is 1.052 % at tt, 1.154 % at ss_cold and 0.878 % at ff_hot against at most 5 %; DRC (KLayout deck and Magic) and LVS pass, and the layout fault is caught by LVS.
+The drawn core's own row (``signoff/core.toml``, same run I): the interpolated edge on the extracted core with vin at 1.1 V is 1.052 % at tt, 1.154 % at ss_cold and 0.878 % at ff_hot against at most 5 %; DRC (KLayout deck and Magic) and LVS pass, and the layout fault is caught by LVS.
 
-Two rows of the specification are missed and listed in signoff/pending: power at tt (1.833 mW against 1.8 mW, open after four recorded attempts; design notes, Power, fourth attempt) and the SQNR gain (4.22 dB at tt and 4.01 dB at ss_cold over nine tones against 4.5 dB; the locked limits mark it out of reach after three recorded attempts, with 4.43 dB at ss_cold as its best figure; design notes, SQNR gain below its limit at ss_cold and the entries after it). The mismatch bench runs at vin = 1.25 V, whose nominal sample gives 125.12 MHz at tt (row mismatch_frequency, 125 MHz +/- 2 %). The SNDR fails at 1.89 V with cold or room temperature (below, Supply and temperature crossings of the SNDR). The crossings are below.
+Two rows of the specification are missed and listed in signoff/pending: power at tt (1.882 mW against 1.8 mW, open after four recorded attempts; design notes, Power, fourth attempt, and Late toggles at ss_cold for the clock buffer that added 0.049 mW since) and the SQNR gain (4.22 dB at tt and 4.01 dB at ss_cold over nine tones against 4.5 dB; the locked limits mark it out of reach after three recorded attempts, with 4.43 dB at ss_cold as its best figure; design notes, SQNR gain below its limit at ss_cold and the entries after it). The mismatch bench runs at vin = 1.25 V, whose nominal sample gives 125.12 MHz at tt (row mismatch_frequency, 125 MHz +/- 2 %). The SNDR fails at 1.89 V with cold or room temperature (below, Supply and temperature crossings of the SNDR). The crossings are below.
 
 Power
 -----
 
-Power at tt with vin at 1.1 V, the worst of the converter bench's three levels, each part on a supply of its own (converter bench at tt, run H):
+Power at tt at the converter bench's three levels, vin at 1.1 V the worst, each part on a supply of its own (converter bench at tt, run I):
 
 ===================================  ========  ========  ========
 Part                                 0.7 V     0.9 V     1.1 V
 ===================================  ========  ========  ========
 V-to-I converter and both rings      0.236 mW  0.411 mW  0.631 mW
-level shifters (14)                  0.037 mW  0.096 mW  0.155 mW
-flip-flops (28) with XOR gates (14)  0.565 mW  0.740 mW  0.907 mW
-clock buffer (clkbuf_2)              0.140 mW  0.140 mW  0.140 mW
-total                                0.979 mW  1.387 mW  1.833 mW
+level shifters (14)                  0.037 mW  0.095 mW  0.154 mW
+flip-flops (28) with XOR gates (14)  0.578 mW  0.754 mW  0.927 mW
+clock buffer (clkbuf_8)              0.170 mW  0.170 mW  0.170 mW
+total                                1.021 mW  1.431 mW  1.882 mW
 ===================================  ========  ========  ========
 
-The specification holds power at tt only. At the other corners of the same run, with vin at 1.1 V, the total is 1.521 mW at ss_cold (1.71 V, -40 C) and 2.301 mW at ff_hot (1.89 V, 125 C), of which the V-to-I converter and rings take 0.497 and 0.786 mW, the level shifters 0.129 and 0.212 mW, the flip-flops with XOR gates 0.782 and 1.141 mW, and the clock buffer 0.113 and 0.161 mW.
+The specification holds power at tt only. At the other corners of the same run, with vin at 1.1 V, the total is 1.568 mW at ss_cold (1.71 V, -40 C) and 2.244 mW at ff_hot (1.89 V, 125 C), of which the V-to-I converter and rings take 0.497 and 0.786 mW, the level shifters 0.129 and 0.212 mW, the flip-flops with XOR gates 0.793 and 1.051 mW, and the clock buffer 0.149 and 0.195 mW.
 
-The mean over the three levels at tt is 1.399 mW. The logic is not in these figures. The clock buffer adds 435 ps of latency from the clk pin to the flip-flops at tt (converter bench, run H), which the logic's input delay carries (610 ps at ss_cold and 409 ps at ff_hot, with a clock slew of 0.83 ns at ss_cold; ``make sampler-timing``).
+The mean over the three levels at tt is 1.445 mW. The logic is not in these figures. The clock buffer adds 198 ps of latency from the clk pin to the flip-flops at tt (converter bench, run I), which the logic's input delay carries (270 ps at ss_cold and 174 ps at ff_hot, with a clock slew of 0.20 ns at ss_cold; ``make sampler-timing``). The logic takes a toggle until 2556.2 ps after the clock pin edge (``make toggle-deadline``); at ss_cold the toggle is wrong there for 41 ppm of ring edges, those that land about a first flip-flop's capture boundary within widths of 0.012 ps for rising and 0.195 ps for falling data, and for none at tt and ff_hot (row late_toggles, run I). The model carries them into the SNDR.
 
 Area
 ----
@@ -69,9 +69,9 @@ Area
 Part                                  Area (um2)  Source
 ====================================  ==========  =====================================================================
 core (both rings, interpolation)      3273.5      drawn layout (signoff run signoff/core.toml, core.area_um2)
-logic (haviq_dsp)                     6960        placed and routed by the flow bench (flow.area_um2, run H)
-samplers                              688         estimate: 28 dfxtp_1, 14 xor2_1 and a clkbuf_2 at the kit cells' own areas
-                                                  (20.02, 8.76 and 5.00 um2), no wiring
+logic (haviq_dsp)                     6984        placed and routed by the flow bench (flow.area_um2, run I)
+samplers                              697         estimate: 28 dfxtp_1, 14 xor2_1 and a clkbuf_8 at the kit cells' own areas
+                                                  (20.02, 8.76 and 13.76 um2), no wiring
 level shifters (14)                   350         estimate: about 25 um2 each for 3.4 um2 of gate area, not drawn
 V-to-I converter                      11000       estimate: 7431 um2 of device area (W x L, dominated by the filter capacitors
                                                   and the long resistors) times 1.5 for spacing, not drawn
@@ -82,7 +82,7 @@ The converter's filter capacitors (about 4400 um2 of MOS and MIM capacitance) se
 Start-up
 --------
 
-After en rises with the supply up, both rings oscillate with the slave inside the edge row within 75.4 ns at tt, 80.2 ns at ss_cold and 61.4 ns at ff_hot (startup bench, run H). The V-to-I converter's replica, reference and filters are always biased, so enable does not wait for them.
+After en rises with the supply up, both rings oscillate with the slave inside the edge row within 75.4 ns at tt, 80.2 ns at ss_cold and 61.4 ns at ff_hot (startup bench, run I). The V-to-I converter's replica, reference and filters are always biased, so enable does not wait for them.
 
 After power-up the replica current reaches the input branch through a 2.4 Mohm and 11.6 pF filter, and the ring current settles within 0.1 % of its final value after 180.9 us at tt, 159.9 us at ss_cold and 175.5 us at ff_hot (vdda ramped from 0 V in 1 us, vin at 0.9 V, the rings stood in by their supply voltage; ``signoff sim datasheet/datasheet.toml powerup`` at each corner, ``make datasheet-runs`` on commit 327a463). Counts are not valid before then.
 
@@ -101,7 +101,7 @@ Each block's shortest bench ran once at the six crossings of process, supply, te
 Supply and temperature crossings of the SNDR
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The model bench ran once at each supply end and temperature end for tt, ss and ff, each with its own passives (``make crossings-supply`` on commit aa05847, the circuit of commit f02ce3c). The SNDR fails the specification's 44 dB at 1.89 V with tt at -40 C (42.05 dB) and 25 C (42.52 dB) and with ff at -40 C (41.00 dB), and ss at 1.89 V and -40 C sits on the limit (44.00 dB). At those conditions the tuning curve bends inside the -6 dBFS tone's range, because the knee reference is a tap of vdda (design notes, SNDR at the high supply). The miss is listed in signoff/pending.
+The model bench ran once at each supply end and temperature end for tt, ss and ff, each with its own passives (``make crossings-supply`` on commit aa05847, the circuit of commit f02ce3c, with the samplers' clkbuf_2 and before the model carried late toggles; not rerun since). The SNDR fails the specification's 44 dB at 1.89 V with tt at -40 C (42.05 dB) and 25 C (42.52 dB) and with ff at -40 C (41.00 dB), and ss at 1.89 V and -40 C sits on the limit (44.00 dB). At those conditions the tuning curve bends inside the -6 dBFS tone's range, because the knee reference is a tap of vdda (design notes, SNDR at the high supply). The miss is listed in signoff/pending.
 
 .. include:: crossings_supply.md
    :literal:

@@ -238,6 +238,15 @@ Level shifter and V-to-I converter without wire loads
 Mismatch bench off 125 MHz after the retune
    The mismatch bench holds vin at a fixed level set for 125 MHz at tt, and the power retune moved the curve under it: the nominal sample ran 123.93 MHz at 1.24 V in run G (row mismatch_frequency, 125 MHz +/- 2 %, which held, with 1.1 % of margin left). The level is now 1.25 V, which gives 125.12 MHz (``signoff sim signoff/haviq.toml mismatch --corner tt --samples 0``; 124.53 MHz at 1.245 V).
 
+Late toggles at ss_cold
+   One clkbuf_2 drove all 28 flip-flops and about 45 fF of wire. At ss_cold its edge took 0.83 ns from 20 % to 80 % (``make sampler-timing``, commit 2297026) and peaked at 1.548 V of 1.71 V within the high phase (late_clock record of the run below). A data edge that lands just before a first flip-flop's capture boundary leaves it resolving slowly, and the logic takes a toggle until 2551.6 ps after the clock pin edge: the toggle input delay of 1860.6 ps plus the toggle inputs' own setup slack of 0.691 ns at the slow Liberty (``make toggle-deadline``, commit 17deba5). A toggle that settles later is a count lost, a white error that the decimator does not shape. No bench saw it: the sampler-timing bench times data edges far from the clock, the converter bench reads the toggles at the clk pin edge through an ideal bridge, and the model's capture offsets carry no resolution time.
+
+   The model bench now runs the late-toggle pair (benches.rst, Model bench) and the model drops or adds the toggles that it finds. On the circuit of commit 7da42d7, with the late-toggle run of commit 49f31df, the toggle was wrong at the deadline for data edges within 0.085 ps (rising data) and 1.479 ps (falling data) before the boundary and 0.0007 ps and 0.009 ps after it, 314.7 ppm of all edges, and the model's SNDR at ss_cold fell from 48.55 dB (run H) to 43.81 dB (``signoff sim signoff/haviq.toml model --corner ss_cold``).
+
+   Fix: a clkbuf_8 drives the flip-flops. At ss_cold its edge takes 0.20 ns and its latency is 270.3 ps, so the toggle input delay falls to 1320.0 ps and the first flip-flop's clock-to-output to 576.6 ps (``make sampler-timing``, commit ed9ad4f). The routed logic then takes a toggle until 2556.2 ps (commit 02c3b1f), which leaves 1236 ps beyond the nominal toggle against 691 ps. In run I (commit 49f31df) the late-toggle run gives 0, 41.2 and 0 ppm and the model's SNDR 48.89, 48.26 and 48.58 dB at tt, ss_cold and ff_hot. With vin at 1.1 V at tt the clock buffer takes 0.170 mW against 0.140 mW and the flip-flops with XOR gates 0.927 mW against 0.907 mW, so the power row, already missed, reads 1.882 mW against 1.833 mW (2.7 % more); at ff_hot the total fell from 2.301 mW to 2.244 mW.
+
+   The falling-data width is set by the XOR's slow response to a first flip-flop output that leaves its metastable level slowly, so a larger buffer gains less: in the same late-toggle decks run by hand at ss_cold, a clkbuf_4 (latency 402.9 ps, deadline 2554.1 ps from a flow run with its input delay) left about 95 ppm, and a clkbuf_16 (deadline taken as the clkbuf_8's) about 30 ppm. The clkbuf_8 is the smallest buffer under the 50 ppm row.
+
 Logic
 -----
 

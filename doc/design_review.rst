@@ -208,5 +208,10 @@ The built converter was read as a whole (schematics, spice levels, the drawn cor
      - high
      - Open after three attempts; needs a reference not following vdda.
      - ``make crossings-supply``, ``doc/crossings_supply.md``.
+   * - 31
+     - The clkbuf_2's slow clock left first flip-flops resolving past the logic's deadline at ss_cold: 315 ppm of toggles wrong, SNDR 43.81 dB.
+     - high
+     - A clkbuf_8; the model carries late toggles.
+     - ``late_toggles`` row, 41.2 ppm (run I).
 
 The same reading found that signoff's table labels every transistor figure of ``signoff/haviq.toml`` "schematic", although the run folders simulate the extracted core. The datasheet says which netlists each source simulates.

@@ -102,6 +102,7 @@ proc limit_text {pairs unit stretch} {
 
 proc source_of {row figure netlists} {
     switch -glob -- $figure {
+        model.late_* { return "transistors, samplers" }
         model.* { return "model" }
         logic.* { return "RTL in Icarus" }
         flow.* { return "routed logic" }

@@ -7,9 +7,9 @@
 * one clkbuf_8 drives all 28 flip-flops on a single net, with no branch skew. A first
 * flip-flop that a data edge leaves near its capture boundary must resolve, and its
 * toggle settle, before the logic's deadline; a sharp clock edge and a short latency
-* give it the time. At ss_cold a clkbuf_2 (0.83 ns slew, 610 ps latency) let 313 ppm
-* of edges reach the logic late and a clkbuf_4 94 ppm; the clkbuf_8 lets 41 ppm, for
-* about 38 uW more than the clkbuf_2 at tt
+* give it the time. At ss_cold a clkbuf_2 (0.83 ns slew, 610 ps latency) let 315 ppm
+* of edges reach the logic late and a clkbuf_4 about 95 ppm; the clkbuf_8 (0.20 ns,
+* 270 ps) lets 41 ppm, for 49 uW more than the clkbuf_2 at tt, 30 uW of it in the buffer
 xclock clk vss vss vddc vddc ck sky130_fd_sc_hd__clkbuf_8
 
 * clock wire, 300 um along the row of samplers at 0.1 fF per um

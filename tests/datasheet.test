@@ -21,7 +21,8 @@ proc read_back {path} {
     return $text
 }
 
-# one row with a floor, one with a ceiling, one from the model
+# one row with a floor, one with a ceiling, one from the model, and the model bench's
+# late-toggle row, whose figure comes from its transistor runs
 set config [write config.toml {[[spec]]
 name = "span"
 figure = "tuning.span_mhz"
@@ -37,6 +38,11 @@ name = "sndr"
 figure = "model.sndr_db"
 min = 44
 unit = "dB"
+[[spec]]
+name = "late_toggles"
+figure = "model.late_ppm"
+max = 50
+unit = "ppm"
 }]
 
 proc tables {values} {
@@ -71,6 +77,11 @@ test datasheet-missed {a missed row shows a negative margin, a model row says so
     row_cells $text sndr
 } -result {sndr|at least 44 dB|46.2||40|-9.1 (missed)|model}
 
+test datasheet-late-source {the late-toggle row names transistors, not the model} -body {
+    set text [tables "row,where,value,unit,netlist\nlate_toggles,tt,0,ppm,schematic\nlate_toggles,ss_cold,41.25,ppm,schematic\n"]
+    row_cells $text late_toggles
+} -result {late_toggles|at most 50 ppm|0|41.25||17.5|transistors, samplers}
+
 test datasheet-other-place {a figure at a supply of its own goes to the extra column} -body {
     set text [tables "row,where,value,unit,netlist\nspan,tt,80,MHz,schematic\nspan,ss_cold_vdd_1.89,71.4,MHz,schematic\n"]
     row_cells $text span
@@ -78,7 +89,7 @@ test datasheet-other-place {a figure at a supply of its own goes to the extra co
 
 test datasheet-unmeasured {rows without a figure are counted} -body {
     set text [tables "row,where,value,unit,netlist\nspan,tt,80,MHz,schematic\n"]
-    regexp {2 of 3 rows have no figure} $text
+    regexp {3 of 4 rows have no figure} $text
 } -result 1
 
 test datasheet-garbled {a value that is no number fails} -body {

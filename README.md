@@ -9,7 +9,7 @@ Haviq is an open-loop ring-VCO ADC for a SKY130 power-management chip. It digiti
  ibias ----->|          \                 |                 |                 +--> toggle[13:0] --> haviq_dsp --> count[3:0]
  en -------->|           iring_s--> slave ring --x,y[6:0]---+--> 7 samplers --+                               dout[9:0], dvalid
                                           ^                            ^
-                          interp (28 res_high_po, 14 paired strings)   clk (400 MHz, clkbuf_2)
+                          interp (28 res_high_po, 14 paired strings)   clk (400 MHz, clkbuf_8)
 ```
 
 The technique follows L. M. Alvero-González, L. Hernández and E. Gutiérrez, "Resolution enhancement of VCO-based ADCs by passive interpolation and phase injection" (DCIS 2019), sections II and III. The two-flip-flop and XOR differentiator follows Madhulika, "Design of multi-bit multi-phase VCO-based ADC", section 2.2.
@@ -34,7 +34,7 @@ The four supplies are separate pins so that the converter bench can measure the 
 
 ## Results
 
-Every figure below is from run H, the CI run (`.ci/run`) on a clean clone of commit 327a463, which took 20 minutes on eight cores. `doc/datasheet.rst` holds every row at every corner with its margin, and the power split, area, start-up, supply sensitivity and crossings.
+Every figure below is from run I, the CI run (`.ci/run`) on a clean clone of commit 49f31df, which took 29 minutes on eight cores. `doc/datasheet.rst` holds every row at every corner with its margin, and the power split, area, start-up, supply sensitivity and crossings.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
@@ -44,20 +44,22 @@ Every figure below is from run H, the CI run (`.ci/run`) on a clean clone of com
 | noise | at most 40 uV | 38.55 uV | ff_hot | transistors |
 | edge | at most 5 % | 1.154 % | ss_cold | transistors, core extracted |
 | edge_mismatch | sigma at most 3 % | 0.445 % | tt, 30 samples | transistors, core extracted |
-| power | at most 1.8 mW (tt) | 1.833 mW, missed after four recorded attempts | tt | transistors, core extracted |
+| power | at most 1.8 mW (tt) | 1.882 mW, missed after four recorded attempts | tt | transistors, core extracted |
 | startup, startup_stretch | oscillating, at most 200 ns (stretch) | 1, 80.2 ns | ss_cold | transistors, core extracted |
-| function_typical, function | at most 2 % | 0.057 % | ff_hot | transistors, core extracted, with the logic in d_cosim |
-| sndr | at least 44 dB | 48.55 dB | ss_cold | model |
+| function_typical, function | at most 2 % | 0.028 % | tt | transistors, core extracted, with the logic in d_cosim |
+| sndr | at least 44 dB | 48.26 dB | ss_cold | model, with the late toggles |
 | sqnr_gain | at least 4.5 dB | 4.01 dB, out of reach after three recorded attempts | ss_cold (tt 4.22, ff_hot 4.50) | model |
-| model_agreement | at most 2 % | 0.071 % | ff_hot | model against transistors |
+| model_agreement | at most 2 % | 0.094 % | ff_hot | model against transistors |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | RTL in Icarus |
-| setup_slack, hold_slack, route | at least 0, at least 0, 0 | 0.045 ns, 0.146 ns, 0 | slow and fast Liberty | routed logic |
+| setup_slack, hold_slack, route | at least 0, at least 0, 0 | 0.050 ns, 0.119 ns, 0 | slow and fast Liberty | routed logic |
+| late_toggles (own) | at most 50 ppm of edges | 41.2 ppm | ss_cold (0 at tt and ff_hot) | transistors, samplers |
+| toggle_deadline (own) | at least 0 ps | 0.1 ps | slow Liberty | routed logic |
 | overrange (own) | at most 195 MHz | 136.6 MHz | tt | transistors, core extracted |
 | min_pulse, min_pulse_high_supply (own) | at least 2.5 ns | 4.92 ns, 5.54 ns at ss_cold and 1.89 V | tt | transistors, core extracted |
 | mismatch_frequency (own) | 125 MHz +/- 2 % | 125.12 MHz | tt, nominal sample | transistors, core extracted |
 | core_edge (own, `signoff/core.toml`) | at most 5 % | 1.154 % | ss_cold | extracted core alone |
 
-"Transistors" means the drawn core from its extracted layout, with the V-to-I converter, the level shifters and the samplers from their schematics with estimated wire loads. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. Run H ended in SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, the core's row and its layout fault) and SIGNOFF OPEN for `signoff/haviq.toml`, where everything that failed stands in `signoff/pending`: power, sqnr_gain and the planted fault half_slave_mirror, which that row cannot catch. The crossings that miss a row are listed there too.
+"Transistors" means the drawn core from its extracted layout, with the V-to-I converter, the level shifters and the samplers from their schematics with estimated wire loads. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. Run I ended in SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, the core's row and its layout fault) and SIGNOFF OPEN for `signoff/haviq.toml`, where everything that failed stands in `signoff/pending`: power, sqnr_gain and the planted fault half_slave_mirror, which that row cannot catch. The crossings that miss a row are listed there too.
 
 ## Commands
 
@@ -70,6 +72,7 @@ Every figure below is from run H, the CI run (`.ci/run`) on a clean clone of com
 | `make crossings-supply` | the model bench at 1.71 V and 1.89 V, -40 C and 125 C (and 25 C for tt) for tt, ss and ff (`crossings/supply.toml`), into `doc/crossings_supply.md`, misses included; not part of CI |
 | `make datasheet-runs` | power-up settling at the three corners and the tuning curve at 1.71 V and 1.89 V (`datasheet/datasheet.toml`); not part of CI |
 | `make sampler-timing` | times the samplers on transistors at ss_cold and ff_hot and writes `flow/sampler_timing.tcl`, the logic's toggle input delay (generated, committed) |
+| `make toggle-deadline` | after `make sampler-timing`: the flow, then `flow/toggle_deadline.tcl`, the latest time after the clock pin edge at which the logic takes a toggle, which the model bench's late-toggle run is given (generated, committed) |
 | `make flow` | the logic through OpenROAD-flow-scripts on sky130hd into `build/flow` |
 | `make plots`, `make gain-shift`, `make core-image` | the datasheet's plots from a whole sign-off run, the SQNR gain against a shift of the tuning curve, and the picture of the drawn core |
 
