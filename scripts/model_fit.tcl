@@ -168,13 +168,7 @@ proc fit::late_clock_deck {header netlist root data} {
 # last point after that
 proc fit::late_clock {table nominal vdd {tolerance 0.5e-3}} {
     set times [measure::column $table time]
-    set pin {}
-    foreach crossing [measure::crossings $times [measure::column $table pin] [expr {$vdd / 2.0}] 0.1] {
-        lassign $crossing time sense
-        if {$sense == 1 && abs($time - $nominal) < 0.5e-9} {
-            set pin $time
-        }
-    }
+    set pin [fit::crossing_near $times [measure::column $table pin] [expr {$vdd / 2.0}] 1 $nominal 0.5e-9]
     if {$pin eq {}} {
         error "fit: no clock pin edge near $nominal s in the clock record"
     }
@@ -524,31 +518,32 @@ proc fit::capture {rising falling} {
     list [expr {$mean - $rise}] [expr {$mean - $fall}]
 }
 
+# the time of the last crossing of LEVEL in direction SENSE (1 rising, -1 falling)
+# within WINDOW of NOMINAL, or {} where there is none
+proc fit::crossing_near {times values level sense nominal window} {
+    set found {}
+    foreach crossing [measure::crossings $times $values $level 0.1] {
+        lassign $crossing time direction
+        if {$direction == $sense && abs($time - $nominal) < $window} {
+            set found $time
+        }
+    }
+    return $found
+}
+
 # {offset captured} of every flip-flop of a capture run, for its data edge of one
 # direction near nominal: the offset is the data edge less the clock edge at half
 # the supply, and Q is read 1.2 ns after the clock edge
 proc fit::capture_runs {table flops direction nominal vdd} {
     set times [measure::column $table time]
     set half [expr {$vdd / 2.0}]
-    set clock {}
-    foreach crossing [measure::crossings $times [measure::column $table clock] $half 0.1] {
-        lassign $crossing time sense
-        if {$sense == 1 && abs($time - $nominal) < 0.5e-9} {
-            set clock $time
-        }
-    }
+    set clock [fit::crossing_near $times [measure::column $table clock] $half 1 $nominal 0.5e-9]
     if {$clock eq {}} {
         error "fit: no clock edge near $nominal s in the capture run"
     }
     set runs {}
     for {set k 0} {$k < $flops} {incr k} {
-        set edge {}
-        foreach crossing [measure::crossings $times [measure::column $table d$k] $half 0.1] {
-            lassign $crossing time sense
-            if {$sense == $direction && abs($time - $nominal) < 1e-9} {
-                set edge $time
-            }
-        }
+        set edge [fit::crossing_near $times [measure::column $table d$k] $half $direction $nominal 1e-9]
         if {$edge eq {}} {
             error "fit: flip-flop $k has no data edge near $nominal s"
         }
