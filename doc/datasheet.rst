@@ -35,7 +35,7 @@ The supply runs from 1.71 V to 1.89 V and the temperature from -40 C to 125 C. T
 Rows of the specification
 -------------------------
 
-Run I is the sign-off run of ``.ci/run`` on a clean clone of commit 49f31df (29 minutes on eight cores; SIGNOFF OPEN for signoff/haviq.toml with power, sqnr_gain and the fault half_slave_mirror open, all in signoff/pending, and SIGNOFF PASS for signoff/core.toml). The table is generated from that run's ``spec/values.csv`` by ``scripts/datasheet_tables.tcl`` (``doc/datasheet_tables.rst``, not edited by hand). Every transistor figure there simulates the drawn core from its extracted layout, with the V-to-I converter, the level shifters and the samplers from their schematics; the model rows come from the model bench's fits at each corner; the logic rows from the flow and logic benches, which run once.
+Run I is the sign-off run of ``.ci/run`` on a clean clone of commit 49f31df (29 minutes on eight cores; SIGNOFF OPEN for signoff/haviq.toml with power, sqnr_gain and the fault half_slave_mirror open, all in signoff/pending, and SIGNOFF PASS for signoff/core.toml). The table is generated from that run's ``spec/values.csv`` by ``scripts/datasheet_tables.tcl`` (``doc/datasheet_tables.rst``, not edited by hand). Every transistor figure there simulates the drawn core from its extracted layout, with the V-to-I converter, the level shifters and the samplers from their schematics; the model rows come from the model bench's fits at each corner; the logic rows from the flow and logic benches, which run once. Linearity is the deviation from the least-squares line through the nine levels, % of span: the tuning bench holds vin at nine DC levels from 0.70 V to 1.10 V and gives the largest distance of a level's frequency from the least-squares line through the nine, in % of the span (the frequency at 1.10 V less that at 0.70 V).
 
 .. include:: datasheet_tables.rst
 
@@ -46,7 +46,7 @@ Two rows of the specification are missed and listed in signoff/pending: power at
 Power
 -----
 
-Power at tt at the converter bench's three levels, vin at 1.1 V the worst, each part on a supply of its own (converter bench at tt, run I):
+Power and toggle timing are given with each toggle output loaded by 12 fF, an estimate of the logic's input flip-flop and its wire, the load that the converter, sampler-timing and late-toggle runs put on every toggle. Power at tt at the converter bench's three levels, vin at 1.1 V the worst, each part on a supply of its own (converter bench at tt, run I):
 
 ===================================  ========  ========  ========
 Part                                 0.7 V     0.9 V     1.1 V

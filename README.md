@@ -40,7 +40,7 @@ Every figure below is from run I, the CI run (`.ci/run`) on a clean clone of com
 |---|---|---|---|---|
 | span | at least 70 MHz | 71.13 MHz | ff_hot | transistors, core extracted |
 | fmax | at most 195 MHz | 101.2 MHz | tt | transistors, core extracted |
-| linearity | at most 0.5 % | 0.340 % | ff_hot | transistors, core extracted |
+| linearity | at most 0.5 %, deviation from the least-squares line through the nine levels, % of span | 0.340 % | ff_hot | transistors, core extracted |
 | noise | at most 40 uV | 38.55 uV | ff_hot | transistors |
 | edge | at most 5 % | 1.154 % | ss_cold | transistors, core extracted |
 | edge_mismatch | sigma at most 3 % | 0.445 % | tt, 30 samples | transistors, core extracted |
