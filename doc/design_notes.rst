@@ -179,6 +179,9 @@ Cost of the whole converter
 Coarse steps between windows
    In the crossings run of commit 9286cca the tuning bench gave min_pulse 3.218 ns at ff_hot_reshigh, against 6.297 ns in the previous crossings run. All 766 pulses of the run lay within 0.2 % of half a period but one: at vin = 0.85 V, level shifter output 7 went low 8 ns late and high again 3.2 ns later, at 766 ns, 11 ns after the 100 ps cap had resumed at the end of the 30 ns of uncapped steps that followed the level's step. With the cap held throughout, the same crossing gave 6.301 ns, the same span and linearity, and no such pulse (signoff sim of a copy of the deck at ff_hot_reshigh), so the coarse steps had left the shifter a glitch that lasted into the window. The tuning bench now holds the cap from 100 ns to the end, and the model bench's converter runs from 110 ns, 40 ns before their count. At tt the tuning bench then gave span 77.241 MHz, linearity 0.3182 % and min_pulse 4.901 ns, against 77.242 MHz, 0.3174 % and 4.901 ns before (signoff sim, tt, commit 82aa344), in 338 s a run with about ten other runs sharing the cores. The crossings rerun on that commit gave 6.301 ns at ff_hot_reshigh and moved no other figure by more than 0.01 in its unit (doc/crossings.md). The converter bench keeps its 30 ns uncapped stretches after its two level steps, 6 ns before the windows; at the CI corners its counts agree with 28 f Ts within 0.04 % of 14 counts.
 
+Unresolved flip-flop in the late-toggle run
+   The late-toggle run at ss_cold with the clkbuf_2, at reltol 1e-7, gave a rising-data width of 0 ps. The bisected capture boundary had landed on a data edge whose first flip-flop had not resolved 1 ns after the deadline, so the toggle at the deadline agreed with that unresolved level and read as right on both sides of the boundary. A first flip-flop still between 20 % and 80 % of the supply at that time now counts as wrong (``fit::late_deck``, commit 49f31df), which gave 0.100 ps for that width.
+
 Level shifter and samplers
 --------------------------
 
