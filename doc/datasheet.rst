@@ -97,6 +97,7 @@ Crossings
 Each block's shortest bench ran once at the six crossings of process, supply, temperature and passives that no sign-off corner holds (``make crossings`` on commit 82aa344, whose circuit is that of commit 52cda38, before the estimated wire loads of the level shifter and the V-to-I converter and the fourth power attempt; the crossings have not been rerun since). On the present circuit the tuning bench at ss_cold with vdd at 1.89 V, which run H makes for the row min_pulse_high_supply, gives a linearity of 0.79 %. Misses are listed in signoff/pending with their analysis. The edges bench gave no figure at ss_cold_1v89, where its 230 ns window at vin = 0.7 V holds only 3.4 periods of the 15 MHz ring.
 
 .. include:: crossings.md
+   :literal:
 
 Supply and temperature crossings of the SNDR
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
